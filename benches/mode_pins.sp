@@ -1,0 +1,12 @@
+* mode_pins
+* Kit cells stand where the decoder's registered outputs will drive the pins.
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.subckt mode_pins REPLICA_EN LNA_OFF VDD VSS replica=0 lna_off=0
+Vreplica replica_in VSS PWL(0 0 1n 0 1.1n {replica*vdd})
+Xreplica1 replica_in VSS VSS VDD VDD replica_n sky130_fd_sc_hd__inv_1
+Xreplica2 replica_n VSS VSS VDD VDD REPLICA_EN sky130_fd_sc_hd__inv_1
+Vlna_off lna_off_in VSS PWL(0 0 1n 0 1.1n {lna_off*vdd})
+Xlna_off1 lna_off_in VSS VSS VDD VDD lna_off_n sky130_fd_sc_hd__inv_1
+Xlna_off2 lna_off_n VSS VSS VDD VDD LNA_OFF sky130_fd_sc_hd__inv_1
+.ends
