@@ -18,20 +18,21 @@ Rload rfout 0 50
 
 * TIME STEP
 * Breakpoints every 10 ps once the tone is on, so the ramp keeps coarse steps.
-Vstep step 0 PULSE(0 1 3u 5p 5p 0 10p)
+Vstep step 0 PULSE(0 1 3u 2p 2p 3p 10p)
 Rstep step 0 1k
 
 Xdut pad rfout vdd 0 iref test replica_en lna_off umbgate_analog
 Rtest test 0 1meg
 Xmodes replica_en lna_off vdd 0 mode_pins replica=0 lna_off=0
 
+.save v(src) v(rfout) v(xdut.ld_mid) v(xdut.drain) v(xdut.clamp_gate)
+
 .control
-tran 10p 3.03u 2.99u 20n
-meas tran vld_mid avg v(xdut.ld_mid) from=2.99u to=3u
-meas tran vdrain avg v(xdut.drain) from=2.99u to=3u
+tran 10p 3.03u 0 20n
+meas tran vld_mid avg v(xdut.ld_mid) from=2.9u to=3u
+meas tran vdrain avg v(xdut.drain) from=2.9u to=3u
 let ilna_ma = 1000*(vld_mid - vdrain)/rld_ohm
 echo "ilna_ma = $&ilna_ma"
-linearize v(src) v(rfout)
 wrdata tone.dat v(src) v(rfout)
 .endc
 .end

@@ -20,9 +20,10 @@ Xdut pad rfout vdd 0 iref test replica_en lna_off umbgate_analog
 Rtest test 0 1meg
 Xmodes replica_en lna_off vdd 0 mode_pins replica=0 lna_off=0
 
+.save v(rfout)
+
 .control
-tran 5p 80n 30n 5p
-linearize v(rfout)
+tran 5p 80n 0 5p
 wrdata twotone.dat v(rfout)
 .endc
 .end
