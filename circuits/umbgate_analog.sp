@@ -20,7 +20,8 @@
 
 * PROTECTION
 * Diode series resistance: 1.11 ohm a unit, from the kit's diode_pd2nw_05v5_esd
-* and diode_pw2nd_05v5_esd subcircuits, over the units drawn.
+* and diode_pw2nd_05v5_esd subcircuits, over the units drawn. esd_units must
+* equal the stripes a side in esd_diodes.
 .param esd_units=4
 Rdp PAD pad_p {1.11/esd_units}
 Rdn PAD pad_n {1.11/esd_units}
