@@ -33,8 +33,8 @@ specification would be missed, and *minor* where a figure reads a little off.
      - serious
      - M1, Md and Mr share L = 0.25 um with 2 um fingers. The gm/ID script
        prints the expected 3 sigma from the kit's mismatch.
-     - The locked replica row, 30 samples at each corner. The 300-sample run
-       at tt is outside CI and not yet recorded.
+     - The locked replica row, 30 samples at each corner, and one 300-sample
+       run at tt outside CI, recorded in doc/bias_design.md.
    * - R3
      - NF of the extracted core at ss_hot without gate resistance. The kit's
        nfet_01v8 has rgatemod = 0, so 5 um fingers contacted at one end add
@@ -133,5 +133,5 @@ specification would be missed, and *minor* where a figure reads a little off.
      - A 35 fF capacitor from PAD to VSS stays in umbgate_analog after
        drawing, listed with the estimates that stay.
      - The noise bench prints ``pad_cap_ff``, all that loads the pad except
-       the gate coil, held to the 250 fF budget by a goal in
-       signoff/umbgate.toml.
+       the gate coil, and the project's own row ``pad_capacitance`` in
+       signoff/umbgate.toml holds it to the 250 fF budget at every corner.

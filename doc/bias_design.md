@@ -1,0 +1,68 @@
+# Bias mirror and replica
+
+IREF (150 uA from the tester or the bench) is sunk into the drain of Mdc, and
+Md takes its gate from that node, so Md is a wide-swing cascoded diode. Md is 8
+fingers of M1 and M1 is 160, which sets the LNA at 3 mA. The replica Mr is 8
+more fingers of M1 under Mrc, a 1:20 copy of M2. Mrc's drain goes straight to
+TEST, and the replica is switched at Mr's gate, so no switch carries the
+replica current.
+
+M2, Mdc and Mrc share VCAS. It is one Mdc finger at Mdc's current density
+stacked on an 11 kohm res_high_po, fed through a pfet mirror from two Md
+fingers (about 38 uA, twice). The drains of M1, Md and Mr then sit at the drop
+across that resistor, 0.37 to 0.42 V at every corner.
+
+## Test mux
+
+| Switch | On | Off |
+|---|---|---|
+| Bias (BIASSW) | transmission gate from the IREF node, LNA_OFF low | open, BIASSW pulled to VSS |
+| Mr gate (MRG) | transmission gate from the IREF node, REPLICA_EN high | MRG pulled to VSS |
+| M2 gate (CASG) | pfet from VCAS, LNA_OFF low | CASG pulled to VSS |
+
+At ss_cold the pfet halves are off at the 0.85 V bias, so the nfets carry the
+level alone. The bias switch nfet is 64 um to settle M1's gate within 1 mV in
+800 ns there.
+
+## Results
+
+From `signoff sim signoff/umbgate.toml replica --corner C` on the schematic
+with all blocks as transistors. The first five columns are the run without
+mismatch, the last two the 30 fixed-seed mismatch samples of the locked row.
+
+| Corner | ilna_ma | itest_ua | error_pct | drain_gap_mv | vcas_v | Mean +/- 3 sigma | Sigma |
+|---|---|---|---|---|---|---|---|
+| tt | 2.974 | 150.26 | 1.04 | 44.5 | 1.304 | -6.94 / +8.20 % | 2.52 % |
+| ss_cold | 2.976 | 150.11 | 0.88 | 33.8 | 1.346 | -7.94 / +8.79 % | 2.79 % |
+| ss_hot | 2.986 | 150.23 | 0.61 | 34.3 | 1.345 | -6.56 / +7.04 % | 2.27 % |
+| ff_hot | 2.973 | 150.42 | 1.19 | 55.7 | 1.247 | -6.36 / +7.96 % | 2.39 % |
+| ff_cold | 2.957 | 150.29 | 1.66 | 53.6 | 1.253 | -7.54 / +9.92 % | 2.91 % |
+
+The whole sign-off run, whose samples are drawn afresh for that run, read
+12.46 % at ff_cold as its worst (README.md). One run of 300 samples at tt
+outside CI (`signoff sim signoff/umbgate.toml replica --corner tt --samples
+300`) gave -6.64 / +8.87 % with a sigma of 2.59 %. The gm/ID script
+(`make tables`) reads 11.6 % at 3 sigma for two 8-finger devices, which
+scales to 8.4 % for Mr against the 20 times larger M1. That is the pair the
+row compares, since Md's own error reaches both.
+
+The systematic error is +0.6 to +1.7 %. M1's source sits a little above VSS
+on the source coil's resistance, which raises the error, and M2 runs at a
+higher Vds than Mrc at L = 0.15 um, which leaves the 34 to 56 mV drain gap
+that lowers it.
+
+The `mrc_margin_mv` review figure takes Vth as a fixed 0.7 V, below the kit's
+0.73 to 0.88 V, so it reads low. The kit's own Vds - Vdsat for Mrc was 0.33 to
+0.44 V in the same runs.
+
+In normal mode (REPLICA_EN low) TEST carries 47 pA at ff_hot and 3.5 pA at tt,
+from a copy of the replica bench with the mode changed. In LNA off mode GATE,
+BIASSW, CASG and MRG all go to VSS and the LNA current is zero (tt and ff_hot,
+same kind of copy).
+
+## Open
+
+- The LNA current's own spread is 2.7 to 3 % per sigma, so its 3 sigma is 8
+  to 9 % against the 10 % budget, because Md has only 8 fingers.
+- After power-up at ss_cold CASG needs about 400 ns to reach VCAS and M1's
+  gate about 800 ns, so the function bench waits 1 us after its ramp.
