@@ -13,6 +13,7 @@ Xclamp gate vdd 0 rail_clamp
 
 * MEASURE
 Bcurrent iua 0 v=i(Vsense)*1e6
+.save v(iua)
 .tran 20n 30u 0 50n
 .meas tran iclamp_ua avg v(iua) from=25u to=30u
 .end

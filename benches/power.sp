@@ -17,6 +17,8 @@ Xdut pad rfout vdd 0 iref test replica_en lna_off umbgate_analog
 Rtest test 0 1meg
 Xmodes replica_en lna_off vdd 0 mode_pins replica=0 lna_off=0
 
+.save v(xdut.ld_mid) v(xdut.drain) i(Vsupply)
+
 .control
 tran 20n 14u 0 20n
 meas tran isupply avg i(Vsupply) from=13u to=14u

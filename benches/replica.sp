@@ -2,7 +2,6 @@ replica current against the LNA bias, test pin at 0.9 V
 .option num_threads=1
 .include ../circuits/umbgate_analog.sp
 .include mode_pins.sp
-.param vdd=1.8
 
 * SUPPLY AND REFERENCE
 Vsupply supply 0 {vdd}

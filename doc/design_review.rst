@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed by reading before any circuit existed, and a second
-reading of the plan added two cases (D1 and D2). Each finding below is kept
-with the failing case that showed it, how serious it is, what we changed, and
-the test or run that now covers it. Severity is *serious* where a row of the
+The plan was read for faults before any circuit existed (findings R1 to
+R13), and a second reading of the plan added two cases (D1 and D2). Each
+finding below is kept with the failing case that showed it, how serious it
+is, what we changed, and the test or run that now covers it. Severity is *serious* where a row of the
 specification would be missed, and *minor* where a figure reads a little off.
 
 .. list-table::
@@ -135,3 +135,7 @@ specification would be missed, and *minor* where a figure reads a little off.
      - The noise bench prints ``pad_cap_ff``, all that loads the pad except
        the gate coil, and the project's own row ``pad_capacitance`` in
        signoff/umbgate.toml holds it to the 250 fF budget at every corner.
+       A copy of the tt sparam deck without the 35 fF read a worst S11 of
+       -11.50 dB against -11.84 dB with it (schematic). The match was tuned
+       with the pad metal present, so here its loss reads worse, not better,
+       and either way the netlist must carry it.

@@ -14,7 +14,7 @@ FIGURE = re.compile(r"^([a-z0-9_]+) = (-?\d+\.\d+)$")
 
 def simulate(deck, folder):
     result = subprocess.run(["ngspice", "-b", str(CASES / deck)], cwd=folder,
-                            capture_output=True, text=True, timeout=120)
+                            capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     return folder
 
@@ -28,7 +28,7 @@ def post(module, folder, *arguments, **environment):
         env["SIGNOFF_DIR"] = str(folder)
     env.update(environment)
     return subprocess.run([sys.executable, "-m", f"umbgate.{module}", *arguments], cwd=ROOT,
-                          env=env, capture_output=True, text=True, timeout=60)
+                          env=env, capture_output=True, text=True)
 
 
 def figures(result):

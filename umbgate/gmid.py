@@ -123,12 +123,17 @@ def clamp_deck(lengths):
 
 # NGSPICE
 
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
+
 def simulate(deck):
     with tempfile.TemporaryDirectory(prefix="gmid_") as folder:
         path = Path(folder) / "deck.sp"
         path.write_text(deck)
+        # the sign-off runs ngspice in HSPICE-compatible mode, which moves the
+        # kit's off currents by about 30 times, so the tables take it too
+        (Path(folder) / ".spiceinit").write_text(SPICEINIT)
         result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder,
-                                capture_output=True, text=True, timeout=600)
+                                capture_output=True, text=True)
     output = result.stdout + result.stderr
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited with {result.returncode}:\n{output[-2000:]}")

@@ -66,6 +66,10 @@ ss_hot, ff_hot, ff_cold) unless the row names fewer.
 | logic_route | at most 0 | none | | pending, decoder not built | |
 | pad_capacitance (own row) | at most 250 fF | 97 fF | ss_hot | met | schematic |
 
+The greatest |delta| sits at 0.1 GHz, the bottom of the stability sweep,
+where both ports are DC-blocked and reflect almost fully. K is at least 4.9
+over the whole sweep.
+
 The review figures printed beside the rows, from the same run:
 
 | Figure | tt | Range over corners |
@@ -104,8 +108,9 @@ whole sign-off at every corner):
 
 `make bench-NAME CORNER=ss_hot` runs one bench at one corner, and
 `make tables` writes the gm/ID tables in tables/. `.ci/run` installs the
-Python packages, runs `make check` and prints signoff/pending. On 8 cores the
-whole sign-off took about 2 minutes and the unit tests about 40 s.
+Python packages, runs `make check` and prints signoff/pending. On 8 cores a
+whole `.ci/run` in a fresh clone took 177 s: 36 s of unit tests and 140 s of
+sign-off, of which the planted fault took 38 s.
 
 ## Layout of the repository
 

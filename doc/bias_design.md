@@ -42,8 +42,8 @@ The whole sign-off run, whose samples are drawn afresh for that run, read
 12.46 % at ff_cold as its worst (README.md). One run of 300 samples at tt
 outside CI (`signoff sim signoff/umbgate.toml replica --corner tt --samples
 300`) gave -6.64 / +8.87 % with a sigma of 2.59 %. The gm/ID script
-(`make tables`) reads 11.6 % at 3 sigma for two 8-finger devices, which
-scales to 8.4 % for Mr against the 20 times larger M1. That is the pair the
+(`make tables`) reads 13.0 % at 3 sigma for two 8-finger devices, which
+scales to 9.4 % for Mr against the 20 times larger M1. That is the pair the
 row compares, since Md's own error reaches both.
 
 The systematic error is +0.6 to +1.7 %. M1's source sits a little above VSS

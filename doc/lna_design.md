@@ -2,19 +2,19 @@
 
 The LNA is an inductively degenerated cascode. M1 is 160 fingers of 2 um at
 L = 0.25 um (320 um), biased at 3 mA from a 1:20 mirror, so it runs at a gm/ID
-of about 12.6 and an fT near 15 GHz (gm 40.7 mS, Cgg 424 fF at tt, from an
-operating-point run of M1 alone). The cascode M2 is 80 fingers of 2 um at
+of about 12.4 and an fT near 14 GHz (gm 37 mS, Cgg 424 fF at 3 mA and tt,
+from operating-point runs of M1 alone with the sign-off's ngspice settings). The cascode M2 is 80 fingers of 2 um at
 minimum length. Md and Mr are 8 fingers of M1 each. The finger length and L
 come from the gm/ID tables (`make tables`), with L = 0.25 um set by the
 replica's mismatch budget rather than by NF.
 
 ## Matching
 
-The input is matched by Lg = 8 nH and Ls = 0.5 nH, both at Q 15, against Cgs
-of M1, the 3.6 pF DC block and everything on the pad. The real part comes
-from the degeneration (omega_T Ls, about 48 ohm) less the coil and gate
-resistances. The pad sees about 90 fF besides the gate path, which the match
-absorbs with a slightly longer Lg.
+The input is matched by Lg = 8 nH and Ls = 0.5 nH, both at Q 15, against
+Cgs of M1, the 3.6 pF DC block and everything on the pad. The real part is
+the degeneration's omega_T Ls (about 44 ohm) plus the coil and gate
+resistances (about 10 ohm). The pad carries about 90 fF besides the gate path,
+and the match was tuned with it in place.
 
 The output tank is Ld = 3 nH at Q 8 (Rp about 370 ohm) resonated by M2's drain,
 the drain wiring and the divider. C1 (2.0 pF) and C2 (3.3 pF) divide 50 ohm up
