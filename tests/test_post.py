@@ -119,6 +119,13 @@ POSTS = [
 ]
 
 
+SIMULATED = [
+    (deck,) + entry for deck, entry in zip(
+        ["sparam_attenuator_3db.sp", "noise_attenuator_3db.sp",
+         "tone_attenuator_6db.sp", "twotone_cubic.sp"], POSTS)
+]
+
+
 @pytest.mark.parametrize("module, name, arguments", POSTS)
 def test_missing_file_fails(tmp_path, module, name, arguments):
     result = post(module, tmp_path, *arguments)
@@ -133,12 +140,7 @@ def test_unset_folder_fails(module, name, arguments):
     assert "SIGNOFF_DIR" in result.stderr
 
 
-@pytest.mark.parametrize("deck, module, name, arguments", [
-    ("sparam_attenuator_3db.sp",) + POSTS[0],
-    ("noise_attenuator_3db.sp",) + POSTS[1],
-    ("tone_attenuator_6db.sp",) + POSTS[2],
-    ("twotone_cubic.sp",) + POSTS[3],
-])
+@pytest.mark.parametrize("deck, module, name, arguments", SIMULATED)
 def test_garbled_file_fails(tmp_path, deck, module, name, arguments):
     simulate(deck, tmp_path)
     path = tmp_path / name
@@ -150,12 +152,7 @@ def test_garbled_file_fails(tmp_path, deck, module, name, arguments):
     assert "not a number" in result.stderr
 
 
-@pytest.mark.parametrize("deck, module, name, arguments", [
-    ("sparam_attenuator_3db.sp",) + POSTS[0],
-    ("noise_attenuator_3db.sp",) + POSTS[1],
-    ("tone_attenuator_6db.sp",) + POSTS[2],
-    ("twotone_cubic.sp",) + POSTS[3],
-])
+@pytest.mark.parametrize("deck, module, name, arguments", SIMULATED)
 def test_truncated_file_fails(tmp_path, deck, module, name, arguments):
     simulate(deck, tmp_path)
     path = tmp_path / name
