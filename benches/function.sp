@@ -17,7 +17,8 @@ Rsource src pad 50
 Rload rfout 0 50
 
 * TIME STEP
-* Breakpoints every 10 ps once the tone is on, so the ramp keeps coarse steps.
+* A 10 ps pulse train from 3 us forces a time point every 2 to 3 ps once the
+* tone is on, so the ramp keeps coarse steps.
 Vstep step 0 PULSE(0 1 3u 2p 2p 3p 10p)
 Rstep step 0 1k
 

@@ -2,6 +2,7 @@ umbgate noise figure at the pad, normal mode
 .include ../circuits/umbgate_analog.sp
 .include mode_pins.sp
 .option num_threads=1
+.csparam omega_rf={two_pi*f_rf}
 
 * SUPPLY AND REFERENCE
 Vsupply vdd_src 0 {vdd}
@@ -26,7 +27,7 @@ op
 * Everything at the pad but the gate coil: diodes, pad metal and wiring.
 ac lin 1 2.44e9 2.44e9
 let ishunt = -i(Vsource) - i(l.xdut.lg)
-let pad_cap_ff = 1e15*imag(ishunt/v(pad))/(2*3.14159265*2.44e9)
+let pad_cap_ff = 1e15*imag(ishunt/v(pad))/omega_rf
 echo "pad_cap_ff = $&pad_cap_ff"
 
 noise v(rfout) Vsource lin 9 2.40e9 2.48e9
