@@ -26,7 +26,7 @@ Xdut pad rfout vdd 0 iref test replica_en lna_off umbgate_analog
 Rtest test 0 1meg
 Xmodes replica_en lna_off vdd 0 mode_pins replica=0 lna_off=0
 
-.save v(src) v(rfout) v(xdut.ld_mid) v(xdut.drain) v(xdut.clamp_gate)
+.save v(src) v(rfout) v(xdut.ld_mid) v(xdut.drain) v(xdut.xcore.clamp_gate)
 
 .control
 tran 10p 3.03u 0 20n

@@ -1,15 +1,19 @@
-umbgate rail clamp leakage at the corner supply
+umbgate core supply current at the corner supply, reference off
 .option num_threads=1
-.include ../circuits/rail_trigger.sp
-.include ../circuits/rail_clamp.sp
+.include ../circuits/umbgate_core.sp
 
 * SUPPLY
 * Ramped in, then held long enough for the RC node to settle (tau about 0.4 us).
 Vsupply vsrc 0 pwl(0 0 10u {vdd} 30u {vdd})
 Rsource vsrc vsense 1
 Vsense vsense vdd 0
-Xtrigger vdd 0 gate rail_trigger
-Xclamp gate vdd 0 rail_clamp
+
+* CORE, REFERENCE OFF
+* IREF is held at 0 so that the mirror and VCAS branches carry nothing and the
+* supply current is the clamp's and the trigger's. The LNA ports sit where the
+* LNA-off mode leaves them: gate and cascode gate at VSS, drain at VDD.
+Xcore 0 0 vdd vdd 0 0 0 0 vdd 0 vcas 0 0 vdd umbgate_core
+Rvcas vcas 0 1meg
 
 * MEASURE
 Bcurrent iua 0 v=i(Vsense)*1e6

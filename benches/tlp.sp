@@ -1,6 +1,6 @@
 umbgate transmission-line pulse, unpowered, pad to ground
 .include ../circuits/umbgate_analog.sp
-.option num_threads=1
+.option num_threads=1 vntol=1e-4 reltol=3e-3
 
 * PULSE SOURCE
 * 50 ohm line, 10 ns rise, 100 ns flat. The open-circuit level gives 0.5 A
@@ -21,7 +21,7 @@ Rreplica replica_en 0 1meg
 Rlna_off lna_off 0 1meg
 
 .control
-save v(pad) v(tlp_src) v(vdd) v(xdut.vdd_esd) v(xdut.vss_esd)
+save v(pad) v(tlp_src) v(vdd) v(xdut.vdd_esd) v(xdut.vss_core)
 
 * POSITIVE PULSE
 tran 0.05n 160n 0 0.2n
@@ -31,8 +31,8 @@ let pos_peak_time_ns = vecmax((v(pad) ge vpad_pos_peak_v) * time) * 1e9 - 10
 let vdd_peak_v = vecmax(v(vdd))
 let ipad_pos_a = mean(flat * (v(tlp_src) - v(pad))) / mean(flat) / 50
 let diode_drop_v = mean(flat * (v(pad) - v(xdut.vdd_esd))) / mean(flat)
-let rail_drop_v = mean(flat * (v(xdut.vdd_esd) - v(vdd) + v(xdut.vss_esd))) / mean(flat)
-let clamp_drop_v = mean(flat * (v(vdd) - v(xdut.vss_esd))) / mean(flat)
+let rail_drop_v = mean(flat * (v(xdut.vdd_esd) - v(vdd) + v(xdut.vss_core))) / mean(flat)
+let clamp_drop_v = mean(flat * (v(vdd) - v(xdut.vss_core))) / mean(flat)
 echo "vpad_pos_peak_v = $&vpad_pos_peak_v"
 echo "pos_peak_time_ns = $&pos_peak_time_ns"
 echo "vdd_peak_v = $&vdd_peak_v"
