@@ -20,11 +20,12 @@ Xmodes REPLICA_EN LNA_OFF VDD 0 mode_pins replica=1 lna_off=0
 
 Xdut PAD RFOUT VDD 0 IREF TEST REPLICA_EN LNA_OFF umbgate_analog
 
-* LNA current from the drop across the source coil's series resistor (rls)
-Bilna ilna 0 v={1000*v(xdut.ls_mid)/rls}
+* LNA current from the drop across the source coil's series resistor (rls),
+* which returns to the core's VSS
+Bilna ilna 0 v={1000*(v(xdut.ls_mid) - v(xdut.vss_core))/rls}
 
 .tran 50p 300n
-.save v(xdut.ls_mid) v(ilna) i(vtest) v(xdut.xcore.xlna.x) v(xdut.xcore.xmirror.rep_drain) v(TEST) v(xdut.vcas)
+.save v(xdut.ls_mid) v(xdut.vss_core) v(ilna) i(vtest) v(xdut.xcore.xlna.x) v(xdut.xcore.xmirror.rep_drain) v(TEST) v(xdut.vcas)
 .meas tran ilna_ma avg v(ilna) from=250n to=300n
 .meas tran itest_ua avg par('-1e6*i(vtest)') from=250n to=300n
 .meas tran error_pct param='100*(itest_ua - 50*ilna_ma)/(50*ilna_ma)'
