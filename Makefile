@@ -1,11 +1,16 @@
 CONFIG := signoff/umbgate.toml
 CORNER ?= tt
+OUT ?=
+JOBS ?=
 BENCHES := sparam noise tlp ramp leakage replica power function twotone
+CROSSING_CORNERS := ss_cold_low_rc,ff_hot_high_rc,ff_hot_low_vdd
+CROSSING_BENCHES := tlp ramp leakage replica sparam noise power
+REPLICA_CORNERS := ss_cold ff_cold tt
 
-.PHONY: typical check test signoff tables pending $(addprefix bench-,$(BENCHES))
+.PHONY: typical check deps test signoff tables pending crossings replica-300 layout layout-png $(addprefix bench-,$(BENCHES))
 
 # whole input at the typical corner, one bench after another, then one table
-typical:
+typical: deps
 	@for bench in $(BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
@@ -14,11 +19,14 @@ typical:
 	@for bench in $(BENCHES); do tail -n +3 build/signoff/umbgate.sim.$$bench/spec/table.md; done
 
 # the test command: unit tests, then the whole sign-off, each timed
-check:
+check: deps
 	@start=$$(date +%s); $(MAKE) --no-print-directory test; \
 		echo "tests took $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
 		echo "signoff took $$(( $$(date +%s) - start )) s"; exit $$status
+
+deps:
+	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 test:
 	python3 -m pytest -q tests
@@ -32,5 +40,31 @@ tables:
 pending:
 	@cat signoff/pending
 
+# the drawn pad core, and a picture of it
+layout:
+	python3 layout/umbgate_core.py
+
+layout-png: layout
+	$(PYTHON_EXE) layout/plot_core.py
+
+# each block's shortest bench at the crossing corners, replica without mismatch
+crossings: deps
+	@mkdir -p build
+	@status=0; signoff sim runs/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+		--samples 0 -j 2 --out build/crossings > build/crossings.log 2>&1 || status=$$?; \
+		cat build/crossings.log; exit $$status
+
+# the replica row with 300 mismatch samples, one folder a corner
+replica-300:
+	@status=0; for corner in $(REPLICA_CORNERS); do \
+		signoff sim $(CONFIG) replica --corner $$corner --samples 300 -j 2 \
+			--out build/replica_300_$$corner || status=$$?; \
+	done; exit $$status
+
+# the clamp's on-time under a 1 us pulse at every corner
+.PHONY: long-pulse
+long-pulse:
+	signoff sim runs/long_pulse.toml tlp_long --corner tt,ss_cold,ss_hot,ff_hot,ff_cold -j 2 --out build/long_pulse
+
 $(addprefix bench-,$(BENCHES)): bench-%:
-	signoff sim $(CONFIG) $* --corner $(CORNER)
+	signoff sim $(CONFIG) $* --corner $(CORNER)$(if $(JOBS), -j $(JOBS))$(if $(OUT), --out $(OUT))

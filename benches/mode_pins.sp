@@ -1,6 +1,6 @@
 * mode_pins
 * Kit cells stand where the decoder's registered outputs will drive the pins.
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+* signoff supplies the sky130_fd_sc_hd cells by name, so no library is included.
 
 .subckt mode_pins REPLICA_EN LNA_OFF VDD VSS replica=0 lna_off=0
 Vreplica replica_in VSS PWL(0 0 1n 0 1.1n {replica*vdd})

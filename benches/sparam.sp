@@ -21,7 +21,7 @@ Xmodes replica_en lna_off vdd 0 mode_pins replica=0 lna_off=0
 op
 let ilna_ma = 1000*(v(xdut.ld_mid) - v(xdut.drain))/rld_ohm
 echo "ilna_ma = $&ilna_ma"
-sp lin 1191 0.1e9 12e9
+sp lin 1496 0.1e9 30e9
 wrdata sparam.dat s_1_1 s_2_1 s_1_2 s_2_2
 .endc
 .end

@@ -3,27 +3,72 @@
 .subckt rail_trigger VDD VSS GATE
 
 * RC DETECTOR
-Xr VDD rc VSS sky130_fd_pr__res_high_po w=0.69 l=271 $ 128 kohm, 0.42 us with the MIM below
+* Straight segments joined in metal, as drawn. With each segment's end
+* resistance the 13 come to about 125 kohm, 0.42 us with the plate below.
+Xr1 VDD r1 VSS sky130_fd_pr__res_high_po w=0.69 l=19.8
+Xr2 r1 r2 VSS sky130_fd_pr__res_high_po w=0.69 l=19.8
+Xr3 r2 r3 VSS sky130_fd_pr__res_high_po w=0.69 l=19.8
+Xr4 r3 r4 VSS sky130_fd_pr__res_high_po w=0.69 l=19.8
+Xr5 r4 r5 VSS sky130_fd_pr__res_high_po w=0.69 l=19.8
+Xr6 r5 r6 VSS sky130_fd_pr__res_high_po w=0.69 l=19.8
+Xr7 r6 r7 VSS sky130_fd_pr__res_high_po w=0.69 l=19.8
+Xr8 r7 r8 VSS sky130_fd_pr__res_high_po w=0.69 l=19.8
+Xr9 r8 r9 VSS sky130_fd_pr__res_high_po w=0.69 l=19.8
+Xr10 r9 r10 VSS sky130_fd_pr__res_high_po w=0.69 l=19.8
+Xr11 r10 r11 VSS sky130_fd_pr__res_high_po w=0.69 l=19.8
+Xr12 r11 r12 VSS sky130_fd_pr__res_high_po w=0.69 l=19.8
+Xr13 r12 rc VSS sky130_fd_pr__res_high_po w=0.69 l=19.8
 Xc rc VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF
 
-* INVERTER CHAIN
-* The first stage trips near 0.35 of VDD, so the RC node stays above it while
-* a slow supply ramp crosses 0.3 to 0.5 V.
+* DETECTOR INVERTER
+* Trips near 0.37 of VDD, so the RC node stays above it while a slow supply
+* ramp crosses 0.3 to 0.5 V.
 Xp1 n1 rc VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L 0.25 for off current
 Xn1 n1 rc VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4x the PMOS, trip point low
-Xp2 n2 n1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak, charges Xc2 on a slow ramp
-Xn2 n2 n1 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ beats the coupling of Xp3's gate to VDD
-Xp3 GATE n2 VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=0.25 nf=40 ad=58 as=60.9 pd=223 ps=234 $ clamp gate up in about 1 ns, L 0.25 for off current
-Xn3 GATE n2 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=8.7 as=11.6 pd=33.5 ps=44.6 $ holds the clamp off when powered
+
+* HOLD TIMER
+* The same resistor and plate as the detector. Xn2 empties the plate while the
+* detector sees a pulse, and the resistor alone refills it once the detector
+* lets go, so the clamp stays on for about half a timer constant longer. With
+* no transistor in the refill path the node follows a slow supply ramp as
+* closely as the RC node does.
+Xt1 VDD t1 VSS sky130_fd_pr__res_high_po w=0.69 l=19.8
+Xt2 t1 t2 VSS sky130_fd_pr__res_high_po w=0.69 l=19.8
+Xt3 t2 t3 VSS sky130_fd_pr__res_high_po w=0.69 l=19.8
+Xt4 t3 t4 VSS sky130_fd_pr__res_high_po w=0.69 l=19.8
+Xt5 t4 t5 VSS sky130_fd_pr__res_high_po w=0.69 l=19.8
+Xt6 t5 t6 VSS sky130_fd_pr__res_high_po w=0.69 l=19.8
+Xt7 t6 t7 VSS sky130_fd_pr__res_high_po w=0.69 l=19.8
+Xt8 t7 t8 VSS sky130_fd_pr__res_high_po w=0.69 l=19.8
+Xt9 t8 t9 VSS sky130_fd_pr__res_high_po w=0.69 l=19.8
+Xt10 t9 t10 VSS sky130_fd_pr__res_high_po w=0.69 l=19.8
+Xt11 t10 t11 VSS sky130_fd_pr__res_high_po w=0.69 l=19.8
+Xt12 t11 t12 VSS sky130_fd_pr__res_high_po w=0.69 l=19.8
+Xt13 t12 hold VSS sky130_fd_pr__res_high_po w=0.69 l=19.8
+Xch hold VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF, starts empty on an unpowered rail
+Xn2 hold n1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ empties the plate in a few ns
+
+* INVERTER CHAIN
+Xp3 n3 hold VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L 0.25 for off current
+Xn3 n3 hold VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ trips near 0.37 of VDD, as Xn1
+Xp4 n4 n3 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak, charges Xc4 on a slow ramp
+Xn4 n4 n3 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ beats the coupling of Xp5's gate to VDD
+Xp5 GATE n4 VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=0.25 nf=40 ad=58 as=60.9 pd=223 ps=234 $ clamp gate up in about 1 ns, L 0.25 for off current
+Xn5 GATE n4 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=8.7 as=11.6 pd=33.5 ps=44.6 $ holds the clamp off when powered
 
 * START-UP BIAS
 * An unpowered rail rises about 2 V/ns on the pulse edge, faster than the
-* chain settles. These plates start n1 high and n2 low, so the clamp gate
-* follows VDD from the first volt instead of lagging it by a few ns.
-Xc1 n1 VDD sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.14 pF, 4x the load on n1
-Xc2 n2 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.3 pF, 3x the gate of Xp3
+* chain settles. The empty timer plate and these two plates start n3 high and
+* n4 low, so the clamp gate follows VDD from the first volt.
+Xc3 n3 VDD sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.14 pF, 4x the load on n3
+Xc4 n4 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.3 pF, 3x the gate of Xp5
 
-* UNPOWERED HOLD
-Xrg GATE VSS VSS sky130_fd_pr__res_high_po w=0.69 l=105 $ 50 kohm, clamp off with no supply
+* UNPOWERED PULL-DOWN
+* About 48 kohm, holds the clamp off with no supply
+Xg1 GATE g1 VSS sky130_fd_pr__res_high_po w=0.69 l=19.8
+Xg2 g1 g2 VSS sky130_fd_pr__res_high_po w=0.69 l=19.8
+Xg3 g2 g3 VSS sky130_fd_pr__res_high_po w=0.69 l=19.8
+Xg4 g3 g4 VSS sky130_fd_pr__res_high_po w=0.69 l=19.8
+Xg5 g4 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=19.8
 
 .ends

@@ -56,6 +56,33 @@ def test_k_min_and_delta_max_pick_the_worst_in_band(first, second):
     assert rfmeasure.delta_max(freq, s, 0.1e9, 12e9) == pytest.approx(0.16)
 
 
+@pytest.mark.parametrize("first, second", [(GOOD, POOR), (POOR, GOOD)])
+def test_k_min_frequency_picks_the_least_k_in_band(first, second):
+    freq = np.array([0.05e9, 0.1e9, 6e9, 17e9, 30e9, 31e9])
+    s = np.concatenate([LOW_K, GOOD, first, second, GOOD, LOW_K])
+    expected = 6e9 if first is POOR else 17e9
+    assert rfmeasure.k_min_frequency(freq, s, 0.1e9, 30e9) == pytest.approx(expected, rel=1e-9)
+
+
+def test_k_min_frequency_by_hand():
+    # K 1.256 at 0.1 and 30 GHz, 0.764 at 12 GHz only
+    freq = np.array([0.1e9, 12e9, 30e9])
+    s = np.concatenate([GOOD, POOR, GOOD])
+    assert rfmeasure.k_min_frequency(freq, s, 0.1e9, 30e9) == pytest.approx(12e9, rel=1e-9)
+    assert rfmeasure.k_min(freq, s, 0.1e9, 30e9) == pytest.approx(0.764, abs=1e-3)
+
+
+def test_k_min_frequency_rejects_bad_input():
+    s = np.concatenate([GOOD, POOR, GOOD])
+    with pytest.raises(MeasureError, match="does not cover"):
+        rfmeasure.k_min_frequency(np.array([0.1e9, 6e9, 12e9]), s, 0.1e9, 30e9)
+    with pytest.raises(MeasureError, match="do not fit"):
+        rfmeasure.k_min_frequency(np.array([0.1e9, 30e9]), s, 0.1e9, 30e9)
+    s[1, 1, 0] = np.nan
+    with pytest.raises(MeasureError, match="not finite at 1.2e"):
+        rfmeasure.k_min_frequency(np.array([0.1e9, 12e9, 30e9]), s, 0.1e9, 30e9)
+
+
 def test_band_must_be_covered():
     freq = np.array([1e9, 2e9])
     s = np.concatenate([two_port(0.5, 0.1, 2, 0.5)] * 2)

@@ -109,8 +109,26 @@ def band(freq, low, high):
     return np.flatnonzero(inside)
 
 
+def _k_in_band(freq, s, low, high):
+    freq = np.asarray(freq, dtype=float)
+    s = np.asarray(s)
+    if s.shape != (freq.size, 2, 2):
+        raise MeasureError(f"S-parameters of shape {s.shape} do not fit {freq.size} frequencies")
+    inside = band(freq, low, high)
+    finite = np.all(np.isfinite(s[inside]), axis=(1, 2))
+    if not np.all(finite):
+        raise MeasureError(f"S-parameters are not finite at {freq[inside][~finite][0]:g} Hz")
+    return freq[inside], rollett_k(s[inside])
+
+
 def k_min(freq, s, low, high):
-    return float(np.min(rollett_k(np.asarray(s)[band(freq, low, high)])))
+    return float(np.min(_k_in_band(freq, s, low, high)[1]))
+
+
+def k_min_frequency(freq, s, low, high):
+    """Frequency of the least K in the band, the lowest one on a tie."""
+    inside, k = _k_in_band(freq, s, low, high)
+    return float(inside[np.argmin(k)])
 
 
 def delta_max(freq, s, low, high):

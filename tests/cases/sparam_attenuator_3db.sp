@@ -7,7 +7,7 @@ V2 p2 0 dc 0 ac 1 portnum 2 z0 50
 Xattenuator p1 p2 attenuator_pi loss_db=3
 
 .control
-sp lin 1191 0.1g 12g
+sp lin 1496 0.1g 30g
 wrdata sparam.dat s_1_1 s_2_1 s_1_2 s_2_2
 .endc
 .end

@@ -39,12 +39,11 @@ mismatch, the last two the 30 fixed-seed mismatch samples of the locked row.
 | ff_cold | 2.957 | 150.29 | 1.66 | 53.6 | 1.253 | -7.54 / +9.92 % | 2.91 % |
 
 The whole sign-off run, whose samples are drawn afresh for that run, read
-12.46 % at ff_cold as its worst (README.md). One run of 300 samples at tt
-outside CI (`signoff sim signoff/umbgate.toml replica --corner tt --samples
-300`) gave -6.64 / +8.87 % with a sigma of 2.59 %. The gm/ID script
-(`make tables`) reads 13.0 % at 3 sigma for two 8-finger devices, which
-scales to 9.4 % for Mr against the 20 times larger M1. That is the pair the
-row compares, since Md's own error reaches both.
+12.46 % at ff_cold as its worst (README.md), and the 300-sample runs below
+narrow that. The gm/ID script (`make tables`) reads 13.0 % at 3 sigma for
+two 8-finger devices, which scales to 9.4 % for Mr against the 20 times
+larger M1. That is the pair the row compares, since Md's own error reaches
+both.
 
 The systematic error is +0.6 to +1.7 %. M1's source sits a little above VSS
 on the source coil's resistance, which raises the error, and M2 runs at a
@@ -59,6 +58,37 @@ In normal mode (REPLICA_EN low) TEST carries 47 pA at ff_hot and 3.5 pA at tt,
 from a copy of the replica bench with the mode changed. In LNA off mode GATE,
 BIASSW, CASG and MRG all go to VSS and the LNA current is zero (tt and ff_hot,
 same kind of copy).
+
+## 300-sample runs
+
+Thirty samples give a sigma that is uncertain by about 13 % of itself, so
+the replica row is also run with 300 samples at tt and at the two cold
+corners, outside CI:
+
+    make replica-300
+
+which runs `signoff sim signoff/umbgate.toml replica --corner CORNER
+--samples 300 -j 2 --out build/replica_300_CORNER` for ss_cold, ff_cold and
+tt. The figures are from the schematic of 042b1e7, with the pad core as one
+subcircuit and the replica bench reading the LNA current across Rls alone
+(failures/replica_probe_core_vss.md). Mean and sigma are over the 300
+`error_pct` values in the samples' run.log files, with the sample standard
+deviation, and the mean +/- 3 sigma matches the row's figure that signoff
+prints.
+
+| Corner | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Row figure | LNA current sigma |
+|---|---|---|---|---|---|---|
+| ss_cold | +0.93 % | 2.86 % | -7.65 % | +9.51 % | 9.51 % | 2.66 % |
+| ff_cold | +1.70 % | 2.99 % | -7.27 % | +10.68 % | 10.68 % | 2.78 % |
+| tt | +1.08 % | 2.59 % | -6.70 % | +8.85 % | 8.85 % | 2.42 % |
+
+With 300 samples sigma is known to about 4 % of itself, so the ff_cold
+figure is 10.7 % within about 0.4 %. That is under 13 %, above which M1, Md
+and Mr would have to grow together, and just inside the 11 % allotted to the
+replica's error. The same runs on the first cut, before the core became one
+subcircuit, read 9.50 % at ss_cold and 10.68 % at ff_cold. The extracted
+core has not been run, and its own mismatch and systematic error come on
+top of these figures.
 
 ## Open
 

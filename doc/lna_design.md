@@ -26,6 +26,15 @@ to about Rp, so the load takes half the signal current.
 | Ls | 0.5 nH | 15 | 0.51 ohm |
 | Ld | 3 nH | 8 | 5.75 ohm |
 
+## Stability
+
+The sparam bench sweeps 0.1 to 30 GHz in 20 MHz steps and prints the
+frequency of the least K (`k_min_freq_ghz`). At tt the least K is 5.19 at
+5.30 GHz, and K stays above 25 from 12 to 30 GHz (`signoff sim
+signoff/umbgate.toml sparam --corner tt`, schematic). The coils are lumped
+with no self-resonance, so the top of the sweep shows the devices and the
+wiring estimates only.
+
 ## Noise
 
 The noise bench refers the added noise to the source EMF and adds the 290 K

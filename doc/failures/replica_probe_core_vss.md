@@ -9,9 +9,7 @@ it printed `ilna_ma = 4.29` and `error_pct = -29.9` while the LNA drew
 2.97 mA, and the replica row missed at every corner, the crossing corners
 included.
 
-Fix: the bench must read the drop across Rls alone,
-`(v(xdut.ls_mid) - v(xdut.vss_core))/rls`. A copy of the deck with only that
-line changed read 2.974 mA and +1.04 % at tt
-(`signoff sim CONFIG replica --corner tt --samples 0`), the figures of the
-first cut before the core change, and the 300-sample runs in
-doc/bias_design.md were made with it.
+Fix: the bench reads the drop across Rls alone,
+`(v(xdut.ls_mid) - v(xdut.vss_core))/rls`. With it the bench reads 2.974 mA
+and +1.04 % at tt (`signoff sim signoff/umbgate.toml replica --corner tt
+--samples 0`), the figures of the first cut before the core change.

@@ -1,0 +1,151 @@
+# Pad core layout
+
+The pad core (umbgate_core) is drawn by one gdstk script, layout/umbgate_core.py.
+`make layout` writes build/gds/umbgate_core.gds with the top cell umbgate_core
+and prints the series resistances below from the drawn geometry.
+`make layout-png` draws doc/umbgate_core_layout.png with the kit's KLayout
+module. The script holds a few drawing functions (MOS finger row, diode stripe
+ladder, MIM plate, resistor segment, via stack, tap ring) and places and wires
+everything explicitly. Layer numbers come from the kit's Magic technology
+(cifinput) and KLayout layer properties.
+
+## Floorplan
+
+The core is 223.6 by 131.6 um (29,425 um2, the area figure of the DRC and LVS
+run below). The pad lies to the left of it.
+
+- Dp (14 p+ stripes in one n-well) sits above Dn (10 n+ stripes) at the pad
+  edge. Each diode group has a pad spine on its left and a tie spine on its
+  right, both met3 to met5, joined to the stripes by met3 and met4 fingers.
+- The rail clamp sits directly behind the diodes: 600 fingers of 5 um at
+  L 0.15 in six rows, in two groups of three with a substrate tie between them.
+  Each row carries a VDD bar and a VSS bar on met3, met4 straps cross the rows,
+  a met5 plane over the clamp carries VSS, and a met4 and met5 bus above it
+  carries VDD.
+- The trigger sits behind the clamp: its 31 resistor segments above one row of
+  inverter stages, with Xc4 and Xc3 on their right.
+- A field of ten 40 by 40 um MIM plates covers the top of the core on one met3
+  sheet, the bottom plate of all and VSS. The eight supply_decap plates share
+  a met4 sheet (VDD). The trigger's two timing plates (Xc, Xch) sit in the
+  middle column above the trigger.
+- The LNA devices sit in their own p+ guard ring on the right, 80 um from the
+  clamp. The VCAS branch (Mv, Mvc, Mpd, Mpo, Rv), Rb and Cb sit beyond the LNA,
+  on the side away from the trigger.
+- The core has one VSS. Every p+ ring is joined to the others in met1 along
+  the bottom of the core, and the MIM field's met3 reaches down onto the
+  clamp's top VSS bar.
+
+| Port | Metal | Place |
+|---|---|---|
+| PAD_P, PAD_N | met5 | centre of each pad spine |
+| VDD_ESD | met5 | centre of Dp's tie spine |
+| VDD | met5 | centre of the clamp's VDD bus |
+| VSS | met5 | left edge of the clamp's VSS plane |
+| GATE | met3 | centre of the M1 gate bus |
+| SOURCE, DRAIN | met5 | M1 source bus and M2 drain bus |
+| CASG | met2 | M2 gate bus |
+| IREF, VCAS, MRG | met3 | their wires at the LNA ring |
+| TEST, BIASSW | met4 | Mrc's drain strap, Rb's top head |
+
+A label clamp_gate sits on the clamp's met2 gate strap.
+
+## Matching
+
+- M1 is four rows of two 20-finger islands (2 um fingers at L 0.25). The
+  column between them holds Md in row 1, Mr in row 2 and 10-finger dummy
+  islands in rows 0 and 3, so Md and Mr sit at the centre of the array in
+  islands of their own.
+- M2 is two rows of two 20-finger islands at L 0.15, with Mdc and Mrc
+  (4 fingers each) in the same way at its centre.
+- Every island has a dummy finger at each end, tied to the island's source,
+  and its sources at both ends. Every finger has the same orientation.
+- Every gate finger is contacted at both ends by a poly bar with a licon row.
+- A substrate tap stripe runs down each gap between the columns.
+
+## Device recognition
+
+Magic recognises the devices from these drawn layers, all matched by LVS.
+
+| Device | Layers |
+|---|---|
+| nfet_01v8 | diff 65/20 under poly 66/20, nsdm 93/44 |
+| pfet_01v8 | diff under poly, psdm 94/20, nwell 64/20 |
+| diode_pd2nw_05v5 | diff, psdm and areaid.diode 81/23 in nwell |
+| diode_pw2nd_05v5 | diff, nsdm and areaid.diode 81/23 outside nwell |
+| res_high_po | poly with poly.res 66/13, rpm 86/20, psdm and npc 95/20; a 0.19 by 2.0 um licon in each head ending at the marker |
+| cap_mim_m3_1 | capm 89/44 on met3, via3 from capm to met4 |
+
+Each diode stripe is 20.00 by 0.25 um with one licon row (0.17 um licon and
+0.04 um of diffusion each side), so 0.25 um is a legal width. Magic extracts
+each stripe with area 5 um2 and perimeter 40.5 um, as esd_diodes.sp lists.
+
+## Series resistance
+
+Printed by `make layout`, from the drawn geometry and the kit's Magic
+extraction figures (585 ohm a licon on p+, 185 on n+, 152 on poly, 9.3 an
+mcon, 4.5 a via, 3.41 a via2 or via3, 0.38 a via4; sheets of 12.8 for li,
+0.125 for met1 and met2, 0.047 for met3 and met4, 0.029 for met5, 950 for the
+n-well, 4400 for the p-well and 48.2 for poly, in ohm a square).
+
+| Figure | Drawn | Level above | Made of |
+|---|---|---|---|
+| dp_series_ohm | 1.440 | Rdp 1.5 | 812 p+ licons 0.720, n-well 0.458, 885 n+ tie licons 0.209, PAD_P wiring 0.052 |
+| dn_series_ohm | 4.252 | Rdn 4.3 | 580 n+ licons 0.319, p-well 2.970, 649 p+ tie licons 0.901, PAD_N wiring 0.062 |
+| vdd_esd_bus_ohm | 0.084 | Rbus_vdd 0.2 | Dp tie contacts above the licons, fingers and spine to VDD_ESD |
+| vdd_bus_ohm | 0.052 | Rbus_vdd 0.2 | clamp drains to met4 straps, straps, VDD bus to its centre |
+| vss_bus_ohm | 0.104 | Rbus_vss 0.2 | the larger of the clamp sources to the VSS label (0.023) and the Dn ties to it (0.104) |
+| m1_gate_ohm | 0.810 | Rgate 1 | fingers 0.201, 480 poly licons 0.317, gate strips, straps and gate bus |
+
+Every figure is at or below its estimate in umbgate_analog. The two VDD
+pieces in series come to 0.136 ohm against the one 0.2 ohm rail estimate.
+Note that Dn is within 1 % of its estimate.
+
+How the figures are counted:
+- A diode group counts its diode licons, the well as sheet times the 0.27 um
+  gap over the facing length (two sides of each 20 um stripe), the tie licons
+  whose centres face a diode stripe, and the pad side's mcons, vias, stripe
+  metal, fingers and spine. The tie side's wiring belongs to the rail.
+- A wire that collects current evenly along its length and delivers it at one
+  end counts a third of its end-to-end resistance. A spine or bus with its
+  label at the centre counts a twelfth.
+- Contact arrays count their drawn cuts in parallel.
+- The M1 fingers count a twelfth of their poly resistance each, being
+  contacted at both ends.
+
+## Checks
+
+Run from the repository's root on this revision. Every figure is from the
+drawn or extracted layout.
+
+| Command | Result |
+|---|---|
+| `make layout && signoff run signoff/umbgate_core.toml --only drc,lvs` | DRC: zero errors in the kit's KLayout deck and in Magic's full rules. LVS: matched. 11 to 14 s each |
+| `signoff extract signoff/umbgate_core.toml umbgate_core` | build/extracted/umbgate_core.spice, 1,061 devices and 240 capacitors |
+| `signoff sim signoff/umbgate_core.toml ramp --corner tt --out build/layout_sim -j 2` | vgate_max_v 0.0166 V (limit 0.3 V) |
+| the same at `--corner ss_hot` | vgate_max_v 0.074 V |
+| `signoff run signoff/umbgate_core.toml --only faults` | the layout fault is caught by LVS, 21 s |
+
+The layout fault, tests/faults/layout_mirror_tie_via.patch, leaves out the via
+stack that ties the VSS strap of the LNA's centre column to the guard ring.
+Md, Mr and the dummy islands then reach VSS only through the substrate, and
+LVS fails with unmatched nets on their sources.
+
+Not run: the whole `signoff run signoff/umbgate_core.toml` (its ramp row at
+all five corners), the benches of signoff/umbgate.toml on the extracted core,
+antenna and density rules.
+
+## The trigger drawn
+
+The trigger is drawn as rail_trigger.sp stands in this revision: a 13-segment
+detector (0.69 by 19.8 um segments) to rc with Xc, a 13-segment hold timer to
+hold with Xch and Xn2, the inverter stages Xp1 and Xn1, Xp3 and Xn3, Xp4 and
+Xn4, Xp5 and Xn5, the start-up plates Xc3 and Xc4, and a 5-segment pull-down
+from the clamp gate. The chains and stage sizes are the lists CHAINS, SEGMENT
+and STAGES at the head of the trigger section of the script, so a change to
+rail_trigger.sp is redrawn there. The chains must keep odd segment counts, or
+the routing of their ends moves.
+
+## Not drawn
+
+The pad metal, test_mux and lna_passives are not in the core. The layout has
+no fill and no seal ring.
