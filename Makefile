@@ -1,4 +1,5 @@
 CONFIG := signoff/umbgate.toml
+CORE_CONFIG := signoff/umbgate_core.toml
 CORNER ?= tt
 OUT ?=
 JOBS ?=
@@ -7,7 +8,7 @@ CROSSING_CORNERS := ss_cold_low_rc,ff_hot_high_rc,ff_hot_low_vdd
 CROSSING_BENCHES := tlp ramp leakage replica sparam noise power
 REPLICA_CORNERS := ss_cold ff_cold tt
 
-.PHONY: typical check deps test signoff tables pending crossings replica-300 layout layout-png $(addprefix bench-,$(BENCHES))
+.PHONY: typical check deps test signoff tables pending crossings replica-300 long-pulse layout layout-png $(addprefix bench-,$(BENCHES))
 
 # whole input at the typical corner, one bench after another, then one table
 typical: deps
@@ -31,8 +32,12 @@ deps:
 test:
 	python3 -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+# both configurations whole, on a core layout built from its script
+signoff: layout
+	@status=0; \
+		signoff run $(CORE_CONFIG) || status=1; \
+		signoff run $(CONFIG) || status=1; \
+		exit $$status
 
 tables:
 	python3 -m umbgate.gmid
@@ -41,7 +46,7 @@ pending:
 	@cat signoff/pending
 
 # the drawn pad core, and a picture of it
-layout:
+layout: deps
 	python3 layout/umbgate_core.py
 
 layout-png: layout
@@ -62,7 +67,6 @@ replica-300:
 	done; exit $$status
 
 # the clamp's on-time under a 1 us pulse at every corner
-.PHONY: long-pulse
 long-pulse:
 	signoff sim runs/long_pulse.toml tlp_long --corner tt,ss_cold,ss_hot,ff_hot,ff_cold -j 2 --out build/long_pulse
 

@@ -16,7 +16,7 @@ Rtest test 0 1meg
 Xmodes replica_en lna_off vdd 0 mode_pins replica=0 lna_off=0
 
 .control
-save v(vdd) v(xdut.xcore.clamp_gate) v(xdut.xcore.xtrigger.rc)
+save v(vdd) v(xdut.xcore.clamp_gate) v(xdut.xcore.rc)
 tran 10n 20u 0 20n
 let gate = v(xdut.xcore.clamp_gate)
 let vgate_max_v = vecmax(gate)
@@ -24,7 +24,7 @@ let vdd_at_peak_v = vecmax((gate ge vgate_max_v) * v(vdd))
 
 * The RC node lags a linear ramp by tau times the slope (1.98 V in 10 us).
 let window = (time ge 7.9u) * (time le 8.1u)
-let rc_lag = mean(window * (v(vdd) - v(xdut.xcore.xtrigger.rc))) / mean(window)
+let rc_lag = mean(window * (v(vdd) - v(xdut.xcore.rc))) / mean(window)
 let trigger_tau_us = rc_lag / 0.198
 
 echo "vgate_max_v = $&vgate_max_v"

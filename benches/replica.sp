@@ -25,11 +25,11 @@ Xdut PAD RFOUT VDD 0 IREF TEST REPLICA_EN LNA_OFF umbgate_analog
 Bilna ilna 0 v={1000*(v(xdut.ls_mid) - v(xdut.vss_core))/rls}
 
 .tran 50p 300n
-.save v(xdut.ls_mid) v(xdut.vss_core) v(ilna) i(vtest) v(xdut.xcore.xlna.x) v(xdut.xcore.xmirror.rep_drain) v(TEST) v(xdut.vcas)
+.save v(xdut.ls_mid) v(xdut.vss_core) v(ilna) i(vtest) v(xdut.xcore.cascode) v(xdut.xcore.rep_drain) v(TEST) v(xdut.vcas)
 .meas tran ilna_ma avg v(ilna) from=250n to=300n
 .meas tran itest_ua avg par('-1e6*i(vtest)') from=250n to=300n
 .meas tran error_pct param='100*(itest_ua - 50*ilna_ma)/(50*ilna_ma)'
-.meas tran drain_gap_mv avg par('1000*(v(xdut.xcore.xlna.x) - v(xdut.xcore.xmirror.rep_drain))') from=250n to=300n
+.meas tran drain_gap_mv avg par('1000*(v(xdut.xcore.cascode) - v(xdut.xcore.rep_drain))') from=250n to=300n
 .meas tran vcas_v avg v(xdut.vcas) from=250n to=300n
 
 * Mrc saturation margin, Vds - (Vgs - Vth), which reduces to V(TEST) - VCAS + Vth.

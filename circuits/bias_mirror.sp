@@ -1,5 +1,5 @@
 * bias_mirror
-.subckt bias_mirror IREF VCAS BIASSW GATE MRG TEST VDD VSS
+.subckt bias_mirror IREF VCAS BIASSW GATE MRG TEST rep_drain VDD VSS
 
 * REFERENCE DIODE
 * IREF is sunk into Mdc's drain, and Md takes its gate from there (wide-swing

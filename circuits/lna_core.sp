@@ -1,5 +1,5 @@
 * lna_core
-.subckt lna_core G S CASG OUT VSS
+.subckt lna_core G S CASG OUT x VSS
 * 160 fingers of 2 um at L 0.25: 3 mA at gm/ID near 12, Md and Mr are 8 of them
 XM1 x G S VSS sky130_fd_pr__nfet_01v8 W=320 L=0.25 nf=160 ad=46.4 as=47.0 pd=364 ps=368
 * cascode 80 fingers of 2 um at minimum L, 1:20 to Mdc and Mrc

@@ -1,6 +1,6 @@
 * rail_trigger
 
-.subckt rail_trigger VDD VSS GATE
+.subckt rail_trigger VDD VSS GATE rc
 
 * RC DETECTOR
 * Straight segments joined in metal, as drawn. With each segment's end

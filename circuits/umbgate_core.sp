@@ -8,13 +8,17 @@
 
 .subckt umbgate_core PAD_P PAD_N VDD_ESD VDD VSS GATE SOURCE CASG DRAIN IREF VCAS BIASSW MRG TEST
 
+* clamp_gate, rc, cascode and rep_drain are nets of this level, labelled in
+* the layout, so benches probe them by one name on the schematic and the
+* extracted core.
+
 * PROTECTION
 Xesd PAD_P PAD_N VDD_ESD VSS esd_diodes
-Xtrigger VDD VSS clamp_gate rail_trigger
+Xtrigger VDD VSS clamp_gate rc rail_trigger
 Xclamp clamp_gate VDD VSS rail_clamp
 Xdecap VDD VSS supply_decap
 
 * LNA DEVICES AND BIAS
-Xlna GATE SOURCE CASG DRAIN VSS lna_core
-Xmirror IREF VCAS BIASSW GATE MRG TEST VDD VSS bias_mirror
+Xlna GATE SOURCE CASG DRAIN cascode VSS lna_core
+Xmirror IREF VCAS BIASSW GATE MRG TEST rep_drain VDD VSS bias_mirror
 .ends

@@ -2,7 +2,10 @@ Design review
 =============
 
 The plan was read for faults before any circuit existed (findings R1 to
-R13), and a second reading of the plan added two cases (D1 and D2). Each
+R13), and a second reading of the plan added two cases (D1 and D2). The
+first cut was then read with its figures in hand (F1 to F7), and the plan for
+the drawn core, the model and the test-mode level was read again (G1 to G5).
+Each
 finding below is kept with the failing case that showed it, how serious it
 is, what we changed, and the test or run that now covers it. Severity is *serious* where a row of the
 specification would be missed, and *minor* where a figure reads a little off.
@@ -114,8 +117,11 @@ specification would be missed, and *minor* where a figure reads a little off.
      - The drawn core judged only under kind models, which runs no DRC or
        LVS.
      - minor
-     - The core gets its own configuration of kind analog.
-     - Not built yet. The core layout is listed in signoff/pending.
+     - The core gets its own configuration of kind analog,
+       signoff/umbgate_core.toml, with the ramp row on the core alone.
+     - ``signoff run signoff/umbgate_core.toml`` (DRC in both decks, LVS,
+       extraction, the ramp row at five corners), with the layout fault
+       tests/faults/layout_mirror_tie_via.patch caught by LVS.
    * - D1
      - A tester on its own 32 MHz timebase changes TDI near the sampling edge,
        so a bit is lost or doubled and the key never matches. A good die is
@@ -139,3 +145,92 @@ specification would be missed, and *minor* where a figure reads a little off.
        -11.50 dB against -11.84 dB with it (schematic). The match was tuned
        with the pad metal present, so here its loss reads worse, not better,
        and either way the netlist must carry it.
+   * - F1
+     - The replica row at ff_cold read 12.46 % from 30 samples, whose sigma is
+       itself uncertain by about 13 %.
+     - serious
+     - 300-sample runs at tt, ss_cold and ff_cold. Both cold corners read
+       under 13 %, so the devices were kept. Md and Mr sit at the centre of
+       M1's array in islands of their own, with dummies.
+     - ``make replica-300`` (schematic), recorded in doc/bias_design.md, and
+       the replica row on the extracted core at every corner.
+   * - F2
+     - Clamp and diodes on one VSS, LNA bodies on another, both tapping the
+       substrate, so extraction shorts them or bypasses the rail estimate.
+     - serious
+     - One VSS in the core. The 0.2 ohm VSS rail estimate sits between the
+       core's VSS and the chip ground, and the source coil returns to the
+       core's VSS.
+     - LVS of the core, and the tlp bench's ``rail_drop_v``.
+   * - F3
+     - A sweep to 12 GHz cannot see K fall below 1 where M1 and M2 still have
+       gain.
+     - serious
+     - The sparam bench sweeps 0.1 to 30 GHz and prints the frequency of the
+       least K.
+     - The stability rows over the wider sweep, with ``k_min_freq_ghz``, and
+       the unit tests of ``rfmeasure.k_min_frequency``.
+   * - F4
+     - A die whose LNA does not turn off still draws 3 mA, which buries the
+       leakage screen.
+     - serious
+     - Comes with the test-mode level: a bench in LNA-off mode reading the
+       supply and pad currents at every corner.
+     - Not built yet. Listed in signoff/pending with the test-mode level.
+   * - F5
+     - benches/mode_pins.sp included the kit's cells by an absolute path.
+     - minor
+     - The include is gone. signoff supplies the kit cells by name.
+     - ``make bench-replica`` and ``make bench-function`` run by hand at tt.
+   * - F6
+     - TEST, IREF, CLK, RST_N and TDI are unprotected if bonded out.
+     - minor
+     - Comes with the datasheet, which states that they are internal pins.
+     - None beyond the datasheet, which is not written yet.
+   * - F7
+     - The trigger released the clamp 143 ns into a +0.5 A pulse at ff_cold,
+       23 ns after the flat top.
+     - serious
+     - A hold timer of its own (a second res_high_po chain and plate, emptied
+       by an NMOS when the detector fires and refilled by the resistor
+       alone) keeps the clamp on after the detector lets go. See
+       doc/esd_sizing.md and doc/failures/hold_timer_ramp.md.
+     - ``make long-pulse`` at every corner, recorded in doc/esd_sizing.md,
+       and the tlp and ramp rows.
+   * - G1
+     - The positive pulse on the drawn core with four 10 um stripes, whose
+       contacts alone carry about 5 ohm.
+     - serious
+     - The diodes are sized by contact count and well gap: 14 p+ and 10 n+
+       stripes of 20 x 0.25 um between tie stripes, with a wider clamp at
+       minimum length. The layout script prints each group's and each rail's
+       resistance, and the estimates in umbgate_analog are at or above them.
+     - The tlp rows on the extracted core, the printed resistances in
+       doc/layout.md and the sizing in doc/esd_sizing.md. The pad capacitance
+       row is listed where it misses (see signoff/pending).
+   * - G2
+     - Yosys's SPICE output connects the kit's cells by the wrong pin order.
+     - serious
+     - Comes with the test-mode level: a converter that maps pins by name.
+     - Not built yet. Listed in signoff/pending with the test-mode level.
+   * - G3
+     - The model's noise parameters have no source in the kit.
+     - serious
+     - Comes with the model: M1's noise parameters fitted from .noise runs at
+       several source terminations, diodes biased as in operation, the core's
+       capacitances read from the extracted netlist.
+     - Not built yet. The model_nf row is listed in signoff/pending.
+   * - G4
+     - With IREF flowing the mirror branches bury the clamp's leakage.
+     - serious
+     - The leakage bench drives the whole core with IREF at 0. The test
+       procedure side comes with the test-mode level.
+     - The clamp_leakage row on the extracted core at every corner.
+   * - G5
+     - Each straight res_high_po segment adds its own end resistance, so a
+       meander reads about 10 % high.
+     - minor
+     - The trigger's resistors are chains of 19.8 um segments, listed one by
+       one in the schematic as drawn, with the totals re-sized.
+     - LVS of the core, the ramp rows of both configurations, and
+       ``trigger_tau_us``, printed by the ramp bench of signoff/umbgate.toml.

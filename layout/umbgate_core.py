@@ -86,8 +86,9 @@ def mim(x0, y0, side):
 SD = 290  # source or drain width between fingers
 
 
-def column(cx, y0, y1):
-    """li, met1 and met2 over one licon column from y0 to y1 (the licon window)."""
+def column(cx, y0, y1, upper=None):
+    """li, met1 and met2 over one licon column from y0 to y1 (the licon window). Given upper (low, high,
+    short), via1 and met2 lie only within low to high, and met1 and the mcons too if short."""
     n = (y1 - y0 - 170) // 340 + 1
     span = n * 340 - 170
     start = y0 + (y1 - y0 - span) // 10 * 5
@@ -95,14 +96,16 @@ def column(cx, y0, y1):
         box(LICON, cx - 85, start + i * 340, cx + 85, start + i * 340 + 170)
     low, high = start - 80, start + span + 80
     box(LI, cx - 85, low, cx + 85, high)
-    mcons = cuts(MCON, cx - 85, low + 80, cx + 85, high - 80, 170, 190)
-    box(MET1, cx - 130, low + 20, cx + 130, high - 20)
-    vias = cuts(VIA1, cx - 75, low + 105, cx + 75, high - 105, 150, 170)
-    box(MET2, cx - 140, low + 20, cx + 140, high - 20)
+    m2_low, m2_high = (max(low, upper[0]), min(high, upper[1])) if upper else (low, high)
+    m1_low, m1_high = (m2_low, m2_high) if upper and upper[2] else (low, high)
+    mcons = cuts(MCON, cx - 85, m1_low + 80, cx + 85, m1_high - 80, 170, 190)
+    box(MET1, cx - 130, m1_low + 20, cx + 130, m1_high - 20)
+    vias = cuts(VIA1, cx - 75, m2_low + 105, cx + 75, m2_high - 105, 150, 170)
+    box(MET2, cx - 140, m2_low + 20, cx + 140, m2_high - 20)
     return n, mcons, vias, low, high, [start + i * 340 + 85 for i in range(n)]
 
 
-def mos_row(x0, y0, w, l, diffs, gates, pmos=False, bars=(True, True)):
+def mos_row(x0, y0, w, l, diffs, gates, pmos=False, bars=(True, True), uppers=None):
     """Returns the source and drain columns as (net, x), the gate strips on met1 and met2 as (net, x0, x1, y0, y1),
     the right end of the diffusion and the mcon and via1 counts of one column."""
     n = len(gates)
@@ -114,7 +117,7 @@ def mos_row(x0, y0, w, l, diffs, gates, pmos=False, bars=(True, True)):
     columns = []
     for i, net in enumerate(diffs):
         cx = x0 + SD // 2 + i * pitch
-        _, mcons, vias, li_low, _, _ = column(cx, y0 + 60, y0 + w - 60)
+        _, mcons, vias, li_low, _, _ = column(cx, y0 + 60, y0 + w - 60, uppers[net] if uppers else None)
         columns.append((net, cx))
     strips = []
     for i, gate in enumerate(gates):
@@ -230,9 +233,24 @@ def resistor(x0, y0, w, l):
 
 # PAD DIODES
 # Stripes of 20 x 0.25 um, each between two tie stripes 0.27 um away; the outer tie stripes and two bars
-# close the ladder into a ring. Met1 and met2 follow every stripe. Met3 and met4 fingers cross them, the
-# pad's running left into the pad spine and the ties' right into the tie spine.
+# close the ladder into a ring. Only li and met1 follow a diode stripe, and its met1 runs out at both
+# ends into a pad bus, so no metal of the pad runs beside or over a tie strap. A tie stripe carries li,
+# a via stack every 1.0 um and a met3 strap; met4 fingers cross the ladder from the straps to the tie
+# spine, over the pad's met1 alone.
 STRIPE, TIE_GAP, LENGTH = 250, 270, 20000
+PAD_METAL, TIE_PITCH, BUS, BUS_GAP = 460, 1000, 1400, 150
+TIE_FINGERS, TIE_FINGER = 3, 1600
+
+
+def licon_column(cx, y0, y1):
+    """A licon column from y0 to y1 with li over it and an mcon row; returns the cut counts."""
+    n = (y1 - y0 - 170) // 340 + 1
+    span = n * 340 - 170
+    start = y0 + (y1 - y0 - span) // 10 * 5
+    for i in range(n):
+        box(LICON, cx - 85, start + i * 340, cx + 85, start + i * 340 + 170)
+    box(LI, cx - 85, start - 80, cx + 85, start + span + 80)
+    return n, cuts(MCON, cx - 85, start, cx + 85, start + span, 170, 190), [start + i * 340 + 85 for i in range(n)]
 
 
 def diodes(x0, y0, count, pad, tie, nwell):
@@ -240,28 +258,47 @@ def diodes(x0, y0, count, pad, tie, nwell):
     step = STRIPE + TIE_GAP
     x1 = x0 + 2 * count * step + STRIPE
     own, other = (PSDM, NSDM) if nwell else (NSDM, PSDM)
-    found = dict.fromkeys(("diode_licons", "tie_licons", "diode_mcons", "tie_mcons", "diode_vias", "tie_vias",
-                           "diode_via2", "tie_via2", "diode_via3", "tie_via3"), 0)
-    centres = {pad: [], tie: []}
+    buses = ((y0 - BUS_GAP - BUS, y0 - BUS_GAP), (y0 + LENGTH + BUS_GAP, y0 + LENGTH + BUS_GAP + BUS))
+    spine_pad = (x0 - 3500, x0 - 500)
+    spine_tie = (x1 + 350, x1 + 3350)
+    fingers = [y0 + (2 * k + 1) * LENGTH // (2 * TIE_FINGERS) // 10 * 10 - TIE_FINGER // 2 for k in range(TIE_FINGERS)]
+    found = dict.fromkeys(("diode_licons", "tie_licons", "diode_mcons", "tie_stacks", "tie_via3", "tie_via4"), 0)
+    last = x0
     for j in range(2 * count + 1):
         p = x0 + j * step
+        cx = p + STRIPE // 2
         if j % 2:
             box(DIFF, p, y0, p + STRIPE, y0 + LENGTH)
             box(DIODE, p, y0, p + STRIPE, y0 + LENGTH)
             box(own, p - 135, y0 - 135, p + STRIPE + 135, y0 + LENGTH + 135)
-            licons, mcons, vias, *_ = column(p + 125, y0 + 60, y0 + LENGTH - 60)
+            licons, mcons, _ = licon_column(cx, y0 + 60, y0 + LENGTH - 60)
             found["diode_licons"] += licons
             found["diode_mcons"] += mcons
-            found["diode_vias"] += vias
-            centres[pad].append(p + 125)
-        else:
-            box(TAP, p, y0 - 520, p + STRIPE, y0 + LENGTH + 520)
-            box(other, p - 135, y0 - 645, p + STRIPE + 135, y0 + LENGTH + 645)
-            *_, mcons, vias, _, _, places = column(p + 125, y0 - 400, y0 + LENGTH + 400)
-            found["tie_licons"] += sum(y0 <= y <= y0 + LENGTH for y in places)  # facing the diodes only
-            found["tie_mcons"] += mcons
-            found["tie_vias"] += vias
-            centres[tie].append(p + 125)
+            box(MET1, cx - PAD_METAL // 2, buses[0][0], cx + PAD_METAL // 2, buses[1][1])
+            last = cx + PAD_METAL // 2
+            continue
+        box(TAP, p, y0 - 520, p + STRIPE, y0 + LENGTH + 520)
+        box(other, p - 135, y0 - 645, p + STRIPE + 135, y0 + LENGTH + 645)
+        n = (y0 + LENGTH - 60 - (y0 - 400) - 170) // 340 + 1
+        span = n * 340 - 170
+        start = y0 - 400 + (LENGTH + 340 - span) // 10 * 5
+        for i in range(n):
+            box(LICON, cx - 85, start + i * 340, cx + 85, start + i * 340 + 170)
+            found["tie_licons"] += y0 <= start + i * 340 + 85 <= y0 + LENGTH  # facing the diodes only
+        box(LI, cx - 85, start - 80, cx + 85, start + span + 80)
+
+        # via stacks up to the met3 strap
+        stacks = (LENGTH - 600) // TIE_PITCH + 1
+        for y in range(y0 + (LENGTH - (stacks - 1) * TIE_PITCH) // 2, y0 + LENGTH, TIE_PITCH):
+            box(MCON, cx - 85, y - 85, cx + 85, y + 85)
+            box(MET1, cx - 130, y - 160, cx + 130, y + 160)
+            box(VIA1, cx - 75, y - 75, cx + 75, y + 75)
+            box(MET2, cx - 140, y - 185, cx + 140, y + 185)
+            box(VIA2, cx - 100, y - 100, cx + 100, y + 100)
+            found["tie_stacks"] += 1
+        box(MET3, cx - 165, y0 + 150, cx + 165, y0 + LENGTH - 150)
+        for fy in fingers:
+            found["tie_via3"] += cuts(VIA3, cx - 100, fy + 65, cx + 100, fy + TIE_FINGER - 65, 200, 200)
     for low, high in ((y0 - 520, y0 - 270), (y0 + LENGTH + 270, y0 + LENGTH + 520)):
         box(TAP, x0, low, x1, high)
     box(other, x0 - 135, y0 - 645, x1 + 135, y0 - 135)
@@ -269,25 +306,18 @@ def diodes(x0, y0, count, pad, tie, nwell):
     if nwell:
         box(NWELL, x0 - 180, y0 - 700, x1 + 180, y0 + LENGTH + 700)
 
-    # fingers: pad, gap, tie, gap
-    spine_pad = (x0 - 3500, x0 - 500)
-    spine_tie = (x1 + 150, x1 + 3150)
-    fingers = {pad: [], tie: []}
-    for k in range(LENGTH // 4000):
-        base = y0 + k * 4000
-        for net, low, high, fx0, fx1 in ((pad, base + 200, base + 2400, spine_pad[0], x1 - 250),
-                                         (tie, base + 2800, base + 3800, x0 - 100, spine_tie[1])):
-            side = "diode" if net == pad else "tie"
-            box(MET3, fx0, low, fx1, high)
-            box(MET4, fx0, low, fx1, high)
-            found[side + "_via3"] += cuts(VIA3, max(fx0, spine_pad[1]) + 90, low + 90, min(fx1, spine_tie[0]) - 90, high - 90, 200, 200)
-            fingers[net].append((fx1 - fx0, high - low))
-            for cx in centres[net]:
-                found[side + "_via2"] += cuts(VIA2, cx - 100, low + 65, cx + 100, high - 65, 200, 200)
-    for (sx0, sx1), net in ((spine_pad, pad), (spine_tie, tie)):
-        stack(sx0, y0, sx1, y0 + LENGTH, MET3, MET5)
-    found.update(box=(spine_pad[0], y0 - 700, spine_tie[1], y0 + LENGTH + 700), spines={pad: spine_pad, tie: spine_tie},
-                 fingers=fingers, x1=x1, count=count, nwell=nwell)
+    # pad buses at both stripe ends into the pad spine, tie fingers into the tie spine
+    for low, high in buses:
+        stack(spine_pad[1], low, last, high, MET1, MET4)
+    stack(spine_pad[0], buses[0][0], spine_pad[1], buses[1][1], MET1, MET4)
+    stack(spine_pad[0], y0, spine_pad[1], y0 + LENGTH, MET4, MET5)
+    for fy in fingers:
+        box(MET4, x0 - 100, fy, spine_tie[1], fy + TIE_FINGER)
+        box(MET5, x0 + 1100, fy, spine_tie[1], fy + TIE_FINGER)
+        found["tie_via4"] += cuts(VIA4, x0 + 1410, fy + 310, spine_tie[0] - 500, fy + TIE_FINGER - 310, 800, 800)
+    stack(spine_tie[0], y0, spine_tie[1], y0 + LENGTH, MET3, MET5)
+    found.update(box=(spine_pad[0], buses[0][0], spine_tie[1], buses[1][1]), spines={pad: spine_pad, tie: spine_tie},
+                 bus=(last - spine_pad[1], spine_pad[1] - spine_pad[0]), x1=x1, count=count, nwell=nwell)
     return found
 
 
@@ -360,19 +390,24 @@ def clamp(x0, y0):
 # LNA DEVICES
 # M1 is four rows of two 20-finger islands. Between them sits a column of 8-finger islands: Md and Mr
 # in the two middle rows, dummies above and below. M2 is two rows of two 20-finger islands with Mdc and
-# Mrc between them. Every island has a dummy at each end and its sources at both ends. Drain and source
-# bars on met3 cross each island; met4 straps tie them through the arrays.
+# Mrc between them. Every island has a dummy at each end and its sources at both ends. A drain bar and a
+# source bar on met3 cross each island 0.5 um apart, each over met2 of its own columns only; met4 straps
+# tie them through the arrays. The gate bus lies below the source bus, clear of every source strap.
+SHORT = ("x", "rd", "rep", "DRAIN")  # met1 only under its own bar, li along the rest
+
+
 def island(x0, y0, l, fingers, drain, source, gate):
     if gate is None:
         diffs, gates = [source] * (fingers + 3), [None] * (fingers + 2)
     else:
         diffs = [source] + [source if i % 2 == 0 else drain for i in range(fingers + 1)] + [source]
         gates = [None] + [gate] * fingers + [None]
-    columns, strips, x1, _ = mos_row(x0, y0, 2000, l, diffs, gates)
-    spans = {drain: (y0, y0 + 850), source: (y0 + 1150, y0 + 2000)}
+    spans = {drain: (y0, y0 + 750), source: (y0 + 1250, y0 + 2000)}
+    uppers = {net: (low, high, net in SHORT) for net, (low, high) in spans.items()}
+    columns, strips, x1, _ = mos_row(x0, y0, 2000, l, diffs, gates, uppers=uppers)
     for net, cx in columns:
         low, high = spans[net]
-        cuts(VIA2, cx - 100, low + 65, cx + 100, high - 65, 200, 200)
+        cuts(VIA2, cx - 100, low + 105, cx + 100, high - 105, 200, 200)
     for low, high in spans.values():
         box(MET3, x0 - 100, low, x1 + 100, high)
     return {"x0": x0, "x1": x1, "strips": strips, "bars": spans}
@@ -415,36 +450,32 @@ def lna(x0, y0):
         m2.append((left, middle, right))
     m2_top = m2y + row + 2000
 
-    # met4 straps over the M1 and M2 islands: x, SOURCE and DRAIN
-    gate_bus = (y0 - 6500, y0 - 1000)
-    source_bus = (y0 - 8000, y0 - 4500)
+    # met4 straps over the M1 and M2 islands: x on the side of each half towards the centre, SOURCE and
+    # DRAIN on the outer side, so that no two of them run side by side
+    source_bus = (y0 - 4800, y0 - 1000)
+    gate_bus = (y0 - 8000, y0 - 5300)
     drain_bus = (m2_top + 3000, m2_top + 6500)
-    for base in (x0, rx0):
-        for k in range(6):
-            sx = base + k * 2000 + 200
-            if k % 2 == 0:
-                bars = [islands[0 if base == x0 else 2]["bars"]["x"] for array in (m1, m2) for islands in array]
-                strap(sx, sx + 1600, y0, m2y + row + 2000, bars)
-            else:
-                bars = [rows[0 if base == x0 else 2]["bars"]["SOURCE"] for rows in m1]
-                strap(sx, sx + 1600, source_bus[0], m1_top, bars)
-                cuts(VIA4, sx + 190, source_bus[0] + 190, sx + 1410, source_bus[1] - 190, 800, 800)
-                if k < 5:
-                    bars = [rows[0 if base == x0 else 2]["bars"]["DRAIN"] for rows in m2]
-                    strap(sx, sx + 1600, m2y, drain_bus[1], bars)
-                    cuts(VIA4, sx + 190, drain_bus[0] + 190, sx + 1410, drain_bus[1] - 190, 800, 800)
-    box(MET5, x0 - 1500, source_bus[0], rx1 + 1500, source_bus[1])
+    straps = {x0: ((x0 + 7200, x0 + 9800), (x0 + 200, x0 + 4800), (x0 + 200, x0 + 4800)),
+              rx0: ((rx0 + 200, rx0 + 2800), (rx0 + 7300, rx0 + 11900), (rx0 + 5200, rx0 + 9800))}
+    for base, ((xs0, xs1), (ss0, ss1), (ds0, ds1)) in straps.items():
+        side = 0 if base == x0 else 2
+        strap(xs0, xs1, y0, m2y + row + 2000, [islands[side]["bars"]["x"] for array in (m1, m2) for islands in array])
+        strap(ss0, ss1, source_bus[0], m1_top, [rows[side]["bars"]["SOURCE"] for rows in m1])
+        cuts(VIA4, ss0 + 190, source_bus[0] + 190, ss1 - 190, source_bus[1] - 190, 800, 800)
+        strap(ds0, ds1, m2y, drain_bus[1], [rows[side]["bars"]["DRAIN"] for rows in m2])
+        cuts(VIA4, ds0 + 190, drain_bus[0] + 190, ds1 - 190, drain_bus[1] - 190, 800, 800)
+    box(MET5, x0, source_bus[0], rx1, source_bus[1])
 
     # the two halves of x joined on met5 over the top M1 row
     x_bar = (m1_top - 2400, m1_top)
-    box(MET5, x0, x_bar[0], rx0 + 10000, x_bar[1])
-    for base in (x0, rx0):
-        for k in (0, 2, 4):
-            cuts(VIA4, base + k * 2000 + 390, x_bar[0] + 190, base + k * 2000 + 1610, x_bar[1] - 190, 800, 800)
+    (left_x, _), (_, right_x) = straps[x0][0], straps[rx0][0]
+    box(MET5, left_x, x_bar[0], right_x, x_bar[1])
+    for xs0, xs1 in (straps[x0][0], straps[rx0][0]):
+        cuts(VIA4, xs0 + 190, x_bar[0] + 190, xs1 - 190, x_bar[1] - 190, 800, 800)
     box(MET5, x0 - 1500, drain_bus[0], rx1 + 1500, drain_bus[1])
 
     # centre column straps: VSS down to the ring, Md and Mr drains up to Mdc and Mrc, TEST up
-    ring_low = source_bus[0] - 1500
+    ring_low = gate_bus[0] - 1500
     strap(cx0 + 200, cx0 + 1400, ring_low, m1_top, [m1[r][1]["bars"]["VSS"] for r in range(4)])
     strap(cx0 + 1800, cx0 + 3000, y0 + row, m2y + 2000, [m1[1][1]["bars"]["rd"], m2[0][1]["bars"]["rd"]])
     strap(cx0 + 3400, cx0 + 4400, y0 + 2 * row, m2y + row + 2000, [m1[2][1]["bars"]["rep"], m2[1][1]["bars"]["rep"]])
@@ -480,7 +511,7 @@ def lna(x0, y0):
     via(mrg_x, y0 - 350, MET2, MET3)
     vwire(MET2, mrg_x, gate_bus[0] - 700, y0 - 350, 400)
     via(mrg_x, gate_bus[0] - 700, MET2, MET3)
-    vwire(MET3, mrg_x, source_bus[0], gate_bus[0] - 700, 800)
+    vwire(MET3, mrg_x, ring_low + 400, gate_bus[0] - 700, 800)
 
     # Mdc and Mrc gates (VCAS) into the right gap
     for r in range(2):
@@ -516,6 +547,7 @@ def lna(x0, y0):
         cuts(LICON, x - 85, ring_low + 530, x + 85, top - 530, 170, 170)
         cuts(MCON, x - 85, ring_low + 530, x + 85, top - 530, 170, 190)
     return {"box": (left, ring_low, right, top), "gate_bus": gate_bus, "source_bus": source_bus, "drain_bus": drain_bus,
+            "cascode": ((left_x + right_x) // 2, sum(x_bar) // 2), "rep_drain": (cx0 + 3900, y0 + 2 * row + 3000),
             "casg": (ends2[0], casg_y), "iref_x": iref_x, "mrg_x": mrg_x, "vcas_x": vcas_x, "test_x": cx0 + 2400, "ends": ends,
             "feed": feed}
 
@@ -749,7 +781,7 @@ def trigger(x0, strap_x, field_rc, hold_x):
     via(x0 + 47900, 16700, MET1, MET3)
     vwire(MET3, x0 + 47900, 5600, 16950, 500)
     box(MET3, x0 + 47650, 5600, c3[0], 6400)
-    return {"box": (x0, 0, x0 + TRIGGER_WIDTH, 46400)}
+    return {"box": (x0, 0, x0 + TRIGGER_WIDTH, 46400), "rc": (rc_x, (rc_y + field_rc) // 2)}
 
 
 # MIM FIELD
@@ -784,7 +816,7 @@ def field(x0, y0, columns, trigger_column):
 # SERIES RESISTANCE
 # From the drawn geometry, with the kit's Magic extraction figures: ohm a contact and ohm a square.
 CONTACT = {"p+": 585, "n+": 185, "poly": 152, MCON: 9.3, VIA1: 4.5, VIA2: 3.41, VIA3: 3.41, VIA4: 0.38}
-SHEET = {"poly": 48.2, "nwell": 950, "pwell": 4400, MET1: 0.125, MET2: 0.125, MET3: 0.047, MET4: 0.047, MET5: 0.029}
+SHEET = {"li": 12.8, "poly": 48.2, "nwell": 950, "pwell": 4400, MET1: 0.125, MET2: 0.125, MET3: 0.047, MET4: 0.047, MET5: 0.029}
 
 
 def parallel(*values):
@@ -797,15 +829,24 @@ def collected(rho, length, width):
 
 
 def diode_side(found, side):
-    """Contacts above the licons, the stripe metal between fingers, the fingers and the spine to its centre label."""
-    stripes = found["count"] + (side == "tie")
-    fingers = found["fingers"][list(found["fingers"])[side == "tie"]]
-    pitch = LENGTH / len(fingers) / 1000
-    stripe = parallel(SHEET[MET1] / 0.26, SHEET[MET2] / 0.28) * pitch / 12 / len(fingers) / stripes
-    finger = parallel(*(collected(parallel(SHEET[MET3], SHEET[MET4]), length, width) for length, width in fingers))
+    """The pad side from the diode mcons through the stripe met1 and the buses to the spine's centre label,
+    or the tie side from the tie licons' li through the via stacks, straps and fingers to the tie spine's."""
+    if side == "diode":
+        stripe = SHEET[MET1] * (LENGTH + 2 * BUS_GAP + BUS) / PAD_METAL / 12 / found["count"]
+        sheet = parallel(SHEET[MET1], SHEET[MET2], SHEET[MET3], SHEET[MET4])
+        bus_length, spine_width = found["bus"]
+        bus = collected(sheet, bus_length, BUS) / 2
+        spine_length = LENGTH + 2 * (BUS_GAP + BUS)
+        spine = parallel(sheet, SHEET[MET5]) * spine_length / 2 / spine_width / 2
+        return CONTACT[MCON] / found["diode_mcons"] + stripe + bus + spine
+    stacks = found["tie_stacks"]
+    li = SHEET["li"] * TIE_PITCH / 2 / 170 / 3 / 2 / stacks
+    cuts_ = (CONTACT[MCON] + CONTACT[VIA1] + CONTACT[VIA2]) / stacks + CONTACT[VIA3] / found["tie_via3"] + CONTACT[VIA4] / found["tie_via4"]
+    strap = SHEET[MET3] * LENGTH / TIE_FINGERS / 2 / 330 / 3 / 2 / TIE_FINGERS / (found["count"] + 1)
+    width = found["box"][2] - found["spines"][list(found["spines"])[0]][1]
+    finger = collected(parallel(SHEET[MET4], SHEET[MET5]), width, TIE_FINGER) / TIE_FINGERS
     spine = parallel(SHEET[MET3], SHEET[MET4], SHEET[MET5]) * LENGTH / 3000 / 12
-    return (CONTACT[MCON] / found[side + "_mcons"] + CONTACT[VIA1] / found[side + "_vias"] + stripe
-            + CONTACT[VIA2] / found[side + "_via2"] + CONTACT[VIA3] / found[side + "_via3"] + finger + spine)
+    return li + cuts_ + strap + finger + spine
 
 
 def diode_group(found):
@@ -847,8 +888,8 @@ def main():
 
     # PROTECTION
     # the pad is on the left: diodes at the edge, the clamp behind them, the trigger behind the clamp
-    dn = diodes(4000, 1500, 10, "PAD_N", "VSS", False)
-    dp = diodes(4000, 24720, 14, "PAD_P", "VDD_ESD", True)
+    dn = diodes(4000, 1550, 10, "PAD_N", "VSS", False)
+    dp = diodes(4000, 24950, 14, "PAD_P", "VDD_ESD", True)
     cl = clamp(25610, 3000)
     c_left, c_low, c_right, c_top = cl["box"]
     box(MET5, dn["spines"]["VSS"][0], 1500, c_left + 100, 21500)
@@ -887,18 +928,21 @@ def main():
     box(MET1, l_right - 400, l_low, l_right + 1900, l_low + 410)
 
     # PORTS
-    label(MET5, "PAD_P", 2000, 34720)
-    label(MET5, "PAD_N", 2000, 11500)
-    label(MET5, "VDD_ESD", sum(dp["spines"]["VDD_ESD"]) // 2, 34720)
+    label(MET5, "PAD_P", 2000, 34950)
+    label(MET5, "PAD_N", 2000, 11550)
+    label(MET5, "VDD_ESD", sum(dp["spines"]["VDD_ESD"]) // 2, 34950)
     label(MET5, "VDD", (c_left + c_right) // 2, sum(cl["bus"]) // 2)
     label(MET5, "VSS", c_left + 1000, 11500)
     label(MET2, "clamp_gate", cl["gate"][0], 20000)
+    label(MET4, "rc", *tr["rc"])
+    label(MET5, "cascode", *ln["cascode"])
+    label(MET4, "rep_drain", *ln["rep_drain"])
     label(MET3, "GATE", sum(ln["ends"]) // 2, sum(ln["gate_bus"]) // 2)
-    label(MET5, "SOURCE", ln["ends"][0], sum(ln["source_bus"]) // 2)
+    label(MET5, "SOURCE", ln["ends"][0] + 2500, sum(ln["source_bus"]) // 2)
     label(MET5, "DRAIN", ln["ends"][0], sum(ln["drain_bus"]) // 2)
     label(MET2, "CASG", *ln["casg"])
     label(MET4, "TEST", ln["test_x"], l_high - 1000)
-    label(MET3, "MRG", ln["mrg_x"], ln["source_bus"][0] + 500)
+    label(MET3, "MRG", ln["mrg_x"], l_low + 600)
     label(MET3, "IREF", ln["iref_x"], iref_y - 600)
     label(MET3, "VCAS", ln["vcas_x"], vcas_y)
     label(MET4, "BIASSW", *ex["biassw"])

@@ -1,48 +1,67 @@
 # Protection sizing
 
-The pad has four p+/n-well stripes to VDD (Dp) and four n+/p-well stripes from
-VSS (Dn). A positive pulse flows through Dp into VDD, through the rail clamp and
-out on VSS. A negative pulse flows from VSS through Dn. The clamp is a 2520 um
-nfet_01v8 whose gate is driven by an RC detector and three inverters, and a
-25.8 pF MIM bank on VDD holds the unpowered rail while the chain turns the
-clamp on. Every figure below is from the schematic.
+The pad has 14 p+/n-well stripes to VDD (Dp) and 10 n+/p-well stripes from
+VSS (Dn). A positive pulse flows through Dp into VDD, through the rail clamp
+and out on VSS. A negative pulse flows from VSS through Dn. The clamp is a
+3000 um nfet_01v8 whose gate is driven by an RC detector, a hold timer and a
+chain of inverters, and a 25.8 pF MIM bank on VDD holds the unpowered rail
+while the chain turns the clamp on. Figures are from the schematic unless a
+line says extracted.
 
 ## Pad diodes
 
-Each stripe is 10 um by 0.5 um (area 5 um2, perimeter 21 um), so each diode has
-84 um of perimeter. At 0.5 A that is 6 mA per um.
-
-The kit publishes no pulse rating for its diodes. We design to at most 10 mA
-per um of junction perimeter. That is a quarter of the lowest TLP failure
-current per width (40 mA/um) in Table 3 of "GGSCRs: GGNMOS Triggered Silicon
-Controlled Rectifiers for ESD Protection in Deep Sub-Micron CMOS Processes"
-(EOS/ESD Symposium 2001, section II.g). That table is for SCRs, which conduct
-through forward-biased junctions as the diodes do, but it is not a diode
-measurement, so the derating is wide.
-
 The kit's plain diode models drop 1.0 to 1.1 V at 0.5 A whatever their size,
-so the pulse bench cannot size the stripes. The series resistance comes from
-the kit's diode_pd2nw_05v5_esd and diode_pw2nd_05v5_esd subcircuits, which put
-1.1101 ohm in series with each diode. The level above divides that by the
-number of units (`esd_units = 4`), giving 0.28 ohm, or 0.14 V at 0.5 A.
+so the pulse bench cannot size the stripes by their junction. What sizes them
+is the series resistance of the drawn diode, which extraction (capacitance
+only) does not see. The kit's ESD diode subcircuits add a fixed 1.11 ohm
+whatever their area, so that figure has no basis for a drawn group. We take
+the resistance from the geometry instead, with the kit's Magic extraction
+figures: 585 ohm a licon on p+, 185 ohm on n+, n-well 950 ohm/sq and p-well
+4400 ohm/sq.
 
-Diode capacitance at 2.44 GHz, from an AC run of esd_diodes alone with 1 V AC
-on each pad terminal (`ngspice -b` on a scratch deck with the corner's model
-header):
+Each stripe is 20 um by 0.25 um (area 5 um2, perimeter 40.5 um) with one row
+of 58 licons, between two tie stripes 0.27 um away (the least diffusion to
+tap spacing). One stripe, both sides facing a tie:
 
-| Corner | Dp, VDD at 1.8 V | Dp, VDD at 0 V | Dn at 0 V | Total at 0 V |
+| Term | Dp stripe | Dn stripe |
+|---|---|---|
+| Contacts on the diode | 585 / 58 = 10.1 ohm | 185 / 58 = 3.2 ohm |
+| Well gap, 0.27 um over 40 um facing | 950 x 0.27 / 40 = 6.4 ohm | 4400 x 0.27 / 40 = 29.7 ohm |
+| Contacts on the ties | 185 / 58 = 3.2 ohm | 585 / 58 = 10.1 ohm |
+| A stripe | 19.7 ohm | 43.0 ohm |
+
+The layout script prints each group's resistance from its own drawn
+geometry, wiring to the port included (doc/layout.md). The level above holds
+Rdp = 1.5 ohm and Rdn = 4.3 ohm, at or above those figures.
+
+Each stripe costs pad capacitance, so the count is a trade between the pulse
+rows and the pad budget. About 5.5 fF a Dp stripe (reverse biased by the
+supply) and 8.2 fF a Dn stripe (at 0 V) on the schematic:
+
+| Stripes (Dp, Dn) | Rdp, Rdn | Worst positive peak | Worst negative peak | Pad capacitance at ss_hot |
 |---|---|---|---|---|
-| tt | 15.2 fF | 23.1 fF | 30.0 fF | 53.1 fF |
-| ss_cold | 15.7 fF | 23.1 fF | 32.8 fF | 55.9 fF |
-| ff_hot | 14.3 fF | 22.7 fF | 26.2 fF | 48.9 fF |
+| 16, 12 | 1.3, 3.6 ohm | not run | not run | 245 fF |
+| 14, 10 | 1.5, 4.3 ohm | 3.28 V (ss_cold) | 3.11 V (ss_cold) | 215 fF |
 
-With 35 fF of pad metal the pad carries about 90 fF against the 250 fF budget.
+These are from `signoff sim signoff/umbgate.toml tlp noise --corner CORNER`
+on the schematic. We kept 14 and 10, because 245 fF left no room for the
+wiring that extraction adds. The extracted figures are in the README.
+
+At 0.5 A, Dp's 567 um of perimeter carries 0.9 mA per um. The kit publishes
+no pulse rating for its diodes. We design to at most 10 mA per um of junction
+perimeter. That is a quarter of the lowest TLP failure current per width
+(40 mA/um) in Table 3 of "GGSCRs: GGNMOS Triggered Silicon Controlled
+Rectifiers for ESD Protection in Deep Sub-Micron CMOS Processes" (EOS/ESD
+Symposium 2001, section II.g). That table is for SCRs, which conduct through
+forward-biased junctions as the diodes do, but it is not a diode measurement,
+so the derating is wide.
 
 ## Rail clamp
 
-The clamp is 21 instances of 24 fingers of 5 um (2520 um). L was taken from the
+The clamp is 25 instances of 24 fingers of 5 um (3000 um, the top of the
+plan's range) at L = 0.15 um. The first cut used L = 0.18 um and 2520 um. The
 table below, for 2500 um of one finger pattern at Vgs = 0 and Vds = 1.98 V at
-ff_hot, and at Vgs = Vds = 1.5 V at ss_hot. It comes from a one-off operating
+ff_hot and at Vgs = Vds = 1.5 V at ss_hot, comes from a one-off operating
 point sweep (`ngspice -b` on a scratch deck with the kit's ff and ss sections
 at 85 C, ngbehavior=hsa as signoff sets it).
 
@@ -54,29 +73,41 @@ at 85 C, ngbehavior=hsa as signoff sets it).
 | 0.25 | 0.019 uA | 0.486 A |
 | 0.30 | 0.015 uA | 0.442 A |
 
-We use L = 0.18 um. It carries 0.5 A below 1.5 V at ss_hot with a quarter of
-the off current of minimum length, and keeps a tenfold margin on the 0.6 uA
-clamp budget. Note that the off current depends on ngbehavior. Without hsa the
-same devices read about 0.01 uA, so leakage must be judged through signoff.
+Minimum length and the wider clamp took the clamp drop at 0.5 A at ss_hot
+from 1.37 V to 1.23 V, which pays for part of the diodes' contact resistance.
+The whole core then leaks 0.26 uA at ff_hot with IREF at 0 (schematic),
+against the 1 uA limit. Note that the off current depends on ngbehavior.
+Without hsa the same devices read about 0.01 uA, so leakage must be judged
+through signoff.
 
 ## Trigger
 
-The detector is res_high_po (0.69 um by 271 um, 128 kohm) from VDD to the RC
-node and a 40 by 40 um MIM (3.2 pF) to VSS. The ramp bench derives the time
-constant from the RC node's lag behind the 0.198 V/us ramp.
+The trigger is an RC detector, a hold timer that sets how long the clamp stays
+on, and an inverter chain that drives the clamp gate. Every res_high_po in it
+is a chain of straight segments of 0.69 by 19.8 um joined in metal, and the
+schematic lists one instance a segment, as the layout draws them.
+
+The detector is 13 segments from VDD to the RC node and a 40 by 40 um MIM
+(3.2 pF) to VSS. Each segment carries its own end resistance in the kit's
+model, a 409 ohm head and 0.25 um of extra body, about 0.52 kohm in all. The
+first cut's single 271 um resistor cut into 13 equal pieces would therefore read
+131.6 kohm, 5% high. At 19.8 um the chain reads 125.4 kohm, the same as the
+single resistor (figures from the kit's model equations). The ramp bench
+derives the time constant from the RC node's lag behind the 0.198 V/us ramp
+(`signoff sim signoff/umbgate.toml ramp --corner CORNER`, schematic).
 
 | Corner | Time constant |
 |---|---|
-| tt | 0.416 us |
+| tt | 0.415 us |
 | ss_cold | 0.508 us |
-| ss_hot | 0.539 us |
-| ff_hot | 0.330 us |
-| ff_cold | 0.310 us |
+| ss_hot | 0.538 us |
+| ff_hot | 0.329 us |
+| ff_cold | 0.311 us |
 
-The first inverter (PMOS 2/0.25 um, NMOS 8/0.15 um) trips below half of VDD at
-every corner. The fraction below is from a DC sweep of that inverter alone
-(`ngspice -b` on a scratch deck), at supplies of 0.3, 0.4, 0.5, 0.9, 1.62 and
-1.98 V.
+The detector's inverter (PMOS 2/0.25 um, NMOS 8/0.15 um) trips below half of
+VDD at every corner. The fraction below is from a DC sweep of that inverter
+alone (`ngspice -b` on a scratch deck), at supplies of 0.3, 0.4, 0.5, 0.9,
+1.62 and 1.98 V.
 
 | Corner | Trip point as a fraction of VDD |
 |---|---|
@@ -86,14 +117,36 @@ every corner. The fraction below is from a DC sweep of that inverter alone
 | ff_hot | 0.40 0.41 0.41 0.39 0.37 0.34 |
 | ff_cold | 0.47 0.42 0.37 0.37 0.37 0.35 |
 
-A trip point near 0.37 of VDD holds the clamp on for about 0.46 time constants
-after the rail settles, which is 143 ns at ff_cold. That covers the 120 ns of
-the pulse, though not the 200 ns on-time that the plan asked for.
+The hold timer is a copy of the detector: the same 13 segments from VDD and
+the same 40 by 40 um MIM to VSS. The detector's inverter drives only a 4/0.15 um
+NMOS, which empties the timer while the RC node is below the trip point. Once
+the detector lets go, the timer refills through its resistor alone, and the
+next inverter (the same 2/0.25 and 8/0.15 um pair, trip near 0.37 of VDD)
+releases the clamp about 0.46 timer constants later. The on-time is the
+detector's own release plus that delay, so it is set apart from the detector's
+time constant, which the ramp row holds near 0.42 us. Because the timer uses
+the same devices as the detector, the two track over the corners and after
+drawing.
 
-The third inverter's PMOS is 200/0.25 um. At L = 0.15 um the same device leaked
-5.6 uA at ff_hot, so every PMOS that is off when powered has L = 0.25 um or
-more. A 50 kohm res_high_po from the clamp gate to VSS holds the clamp off with
-no supply.
+On a slow supply ramp the timer node follows VDD through its resistor just as
+the RC node does, so the ramp bench reads the same gate peaks as the first cut.
+No transistor sits in the refill path, because a PMOS there is barely on below
+0.6 V of supply and left the timer empty during the ramp
+(doc/failures/hold_timer_ramp.md). The trigger has no feedback path. The
+timer always refills, so the clamp is released once the supply settles,
+whatever state the chain powers up in.
+
+The last two inverters are the first cut's second and third. The output PMOS
+is 200/0.25 um. At L = 0.15 um the same device leaked 5.6 uA at ff_hot, so
+every PMOS that is off when powered has L = 0.25 um or more. The trigger alone
+draws 0.0005 uA at ff_hot and 1.98 V (`ngspice -b` on a scratch deck of
+rail_trigger, settled transient, ngbehavior=hsa). Five of the same segments
+(48.2 kohm) from the clamp gate to VSS hold the clamp off with no supply.
+
+The trigger was not designed for a pulse with the supply up. In a scratch run
+at tt with VDD held at 1.8 V through 1 kohm, the RC node stayed at 1.8 V and
+the 4:1 detector inverter held its output low while VDD ran far above the pad
+limit, so the clamp did not turn on. The first cut's trigger behaves the same.
 
 ### Start-up on the pulse edge
 
@@ -101,10 +154,11 @@ In the first cut the unpowered VDD rose about 1.6 V/ns on the pulse edge
 (50 mA into 25 pF), and the second inverter's output followed VDD before the
 first inverter's output did. The clamp gate fell back while VDD ran to 1.9 V,
 and the pad peaked at 3.1 V at tt, 0.4 V above its steady level. Two MIM
-plates fix the start-up state: 0.14 pF from the first inverter's output to VDD
-and 1.3 pF from the second inverter's output to VSS. The pad peak now sits at
-the top of the edge and within 10 mV of the steady level, and the ramp bench
-still holds the clamp gate below 0.07 V at every corner.
+plates fix the start-up state. They now sit after the timer: 0.14 pF from the
+timer's inverter output to VDD and 1.3 pF from the next output to VSS. The
+timer's plate starts empty on an unpowered rail and fills only through
+125 kohm, so it holds the chain in its on state while the detector's inverter
+comes up, and that inverter's output needs no plate. POSTEDGE
 
 ## Supply decap
 

@@ -15,8 +15,12 @@ The core is 223.6 by 131.6 um (29,425 um2, the area figure of the DRC and LVS
 run below). The pad lies to the left of it.
 
 - Dp (14 p+ stripes in one n-well) sits above Dn (10 n+ stripes) at the pad
-  edge. Each diode group has a pad spine on its left and a tie spine on its
-  right, both met3 to met5, joined to the stripes by met3 and met4 fingers.
+  edge. Only li and met1 (0.46 um wide) follow a diode stripe, and its met1
+  runs out at both ends into a pad bus (met1 to met4, 1.4 um) that joins the
+  pad spine on the left (met1 to met5). A tie stripe carries li, a via stack
+  every 1.0 um and a met3 strap. Three met4 and met5 fingers cross the ladder
+  from the tie straps into the tie spine on the right, over the pad's met1
+  alone, so no metal of the pad runs beside a tie strap or over one.
 - The rail clamp sits directly behind the diodes: 600 fingers of 5 um at
   L 0.15 in six rows, in two groups of three with a substrate tie between them.
   Each row carries a VDD bar and a VSS bar on met3, met4 straps cross the rows,
@@ -47,7 +51,14 @@ run below). The pad lies to the left of it.
 | IREF, VCAS, MRG | met3 | their wires at the LNA ring |
 | TEST, BIASSW | met4 | Mrc's drain strap, Rb's top head |
 
-A label clamp_gate sits on the clamp's met2 gate strap.
+Four inner nets of the core's top level carry labels for the benches.
+
+| Net | Metal | Place |
+|---|---|---|
+| clamp_gate | met2 | the clamp's gate strap |
+| rc | met4 | the wire from the detector chain up to Xc |
+| cascode | met5 | the bar joining the two x straps (M1 drain, M2 source) |
+| rep_drain | met4 | Mr's drain strap up to Mrc |
 
 ## Matching
 
@@ -61,6 +72,15 @@ A label clamp_gate sits on the clamp's met2 gate strap.
   and its sources at both ends. Every finger has the same orientation.
 - Every gate finger is contacted at both ends by a poly bar with a licon row.
 - A substrate tap stripe runs down each gap between the columns.
+- Each island has a drain bar and a source bar on met3, 0.5 um apart, each
+  over the met2 of its own columns only. The columns of the node between M1
+  and M2 (and of rd and rep, so that Md and Mr see the same) carry met1 only
+  under their own bar, with li along the rest.
+- In each half of the arrays the x strap (met4) lies on the side towards the
+  centre and the SOURCE and DRAIN straps on the outer side, so no two straps
+  of different nets run side by side. A met5 bar over the top M1 row joins the
+  two x straps. The M1 gate bus (met3) lies below the SOURCE bus (met5), and
+  no SOURCE strap crosses it.
 
 ## Device recognition
 
@@ -89,28 +109,70 @@ n-well, 4400 for the p-well and 48.2 for poly, in ohm a square).
 
 | Figure | Drawn | Level above | Made of |
 |---|---|---|---|
-| dp_series_ohm | 1.440 | Rdp 1.5 | 812 p+ licons 0.720, n-well 0.458, 885 n+ tie licons 0.209, PAD_P wiring 0.052 |
-| dn_series_ohm | 4.252 | Rdn 4.3 | 580 n+ licons 0.319, p-well 2.970, 649 p+ tie licons 0.901, PAD_N wiring 0.062 |
-| vdd_esd_bus_ohm | 0.084 | Rbus_vdd 0.2 | Dp tie contacts above the licons, fingers and spine to VDD_ESD |
+| dp_series_ohm | 1.486 | Rdp 1.5 | 812 p+ licons 0.720, n-well 0.458, 885 n+ tie licons 0.209, PAD_P wiring 0.098 (756 mcons 0.012, stripe met1 0.035, buses and spine) |
+| dn_series_ohm | 4.299 | Rdn 4.3 | 580 n+ licons 0.319, p-well 2.970, 649 p+ tie licons 0.901, PAD_N wiring 0.109 (540 mcons 0.017, stripe met1 0.049, buses and spine) |
+| vdd_esd_bus_ohm | 0.145 | Rbus_vdd 0.2 | Dp tie li to 300 via stacks, met3 straps, fingers and spine to VDD_ESD |
 | vdd_bus_ohm | 0.052 | Rbus_vdd 0.2 | clamp drains to met4 straps, straps, VDD bus to its centre |
-| vss_bus_ohm | 0.104 | Rbus_vss 0.2 | the larger of the clamp sources to the VSS label (0.023) and the Dn ties to it (0.104) |
-| m1_gate_ohm | 0.810 | Rgate 1 | fingers 0.201, 480 poly licons 0.317, gate strips, straps and gate bus |
+| vss_bus_ohm | 0.190 | Rbus_vss 0.2 | the larger of the clamp sources to the VSS label (0.023) and the Dn ties to it (0.190) |
+| m1_gate_ohm | 0.908 | Rgate 1 | fingers 0.201, 480 poly licons 0.317, gate strips, straps and gate bus |
 
 Every figure is at or below its estimate in umbgate_analog. The two VDD
-pieces in series come to 0.136 ohm against the one 0.2 ohm rail estimate.
-Note that Dn is within 1 % of its estimate.
+pieces in series come to 0.197 ohm against the one 0.2 ohm rail estimate.
+Note that Dp, Dn and both rails are within 5 % of their estimates, so any
+change to the ladder wiring must be read against them again.
 
 How the figures are counted:
 - A diode group counts its diode licons, the well as sheet times the 0.27 um
   gap over the facing length (two sides of each 20 um stripe), the tie licons
-  whose centres face a diode stripe, and the pad side's mcons, vias, stripe
-  metal, fingers and spine. The tie side's wiring belongs to the rail.
+  whose centres face a diode stripe, and the pad side's mcons, stripe met1,
+  buses and spine. The tie side's wiring belongs to the rail.
+- The stripe met1 is fed from both ends (a twelfth). Each pad bus collects
+  along its length (a third), the two in parallel, and the spine carries
+  their current from its ends to the label at its centre.
+- A tie stack collects half a pitch of li on each side. The via stacks,
+  via3 and via4 count their cuts in parallel.
 - A wire that collects current evenly along its length and delivers it at one
   end counts a third of its end-to-end resistance. A spine or bus with its
   label at the centre counts a twelfth.
 - Contact arrays count their drawn cuts in parallel.
 - The M1 fingers count a twelfth of their poly resistance each, being
   contacted at both ends.
+
+## Wiring capacitance
+
+Capacitance-only extraction of the core, read as the sum of the C lines of
+build/extracted/umbgate_core.spice on each net and on each pair, after
+`make layout && signoff extract signoff/umbgate_core.toml umbgate_core`.
+The figures before are those of the previous revision of the script, in which
+met1 and met2 followed every stripe, met3 and met4 fingers of both nets
+crossed the ladders and the LNA straps of x and SOURCE alternated at a 2 um
+pitch. The cascode node was then named xlna_x.
+
+| Net or pair | Before (fF) | After (fF) |
+|---|---|---|
+| PAD_P, all | 189.9 | 109.8 |
+| PAD_P to VDD_ESD | 185.5 | 92.1 |
+| PAD_P to VSS | 4.1 | 11.6 |
+| PAD_P to PAD_N | 0.4 | 5.4 |
+| PAD_N, all | 137.9 | 82.0 |
+| PAD_N to VSS | 137.5 | 76.6 |
+| SOURCE to cascode | 124.2 | 56.6 |
+| GATE to SOURCE | 44.8 | 36.5 |
+| GATE to cascode | 31.3 | 24.3 |
+| DRAIN to cascode | 64.0 | 30.2 |
+| GATE, all | 121.5 | 104.8 |
+| SOURCE, all | 183.0 | 104.8 |
+| cascode, all | 243.7 | 131.3 |
+
+What is left on the pads is mostly the ladder itself. The li of each diode
+stripe faces the li of its two ties 0.35 um away over the whole stripe, about
+29 fF on Dp and 21 fF on Dn by the kit's li sidewall figure, and the met1
+pads of the tie stacks sit 0.16 um from the pad's met1 (about 24 fF on Dp,
+read by halving the stacks, which breaks the rail estimate). The pad buses
+over the substrate and the facing Dn and Dp buses, 0.3 um apart, give the
+capacitance to VSS and between the pads. In the LNA the li and met1 of
+neighbouring source and drain columns, 0.28 um apart, and the gate poly
+beside them remain.
 
 ## Checks
 
@@ -120,10 +182,10 @@ drawn or extracted layout.
 | Command | Result |
 |---|---|
 | `make layout && signoff run signoff/umbgate_core.toml --only drc,lvs` | DRC: zero errors in the kit's KLayout deck and in Magic's full rules. LVS: matched. 11 to 14 s each |
-| `signoff extract signoff/umbgate_core.toml umbgate_core` | build/extracted/umbgate_core.spice, 1,061 devices and 240 capacitors |
+| `signoff extract signoff/umbgate_core.toml umbgate_core` | build/extracted/umbgate_core.spice, 1,061 devices and 239 capacitors |
 | `signoff sim signoff/umbgate_core.toml ramp --corner tt --out build/layout_sim -j 2` | vgate_max_v 0.0166 V (limit 0.3 V) |
 | the same at `--corner ss_hot` | vgate_max_v 0.074 V |
-| `signoff run signoff/umbgate_core.toml --only faults` | the layout fault is caught by LVS, 21 s |
+| `signoff run signoff/umbgate_core.toml --only faults` | the layout fault is caught by LVS, 23 s |
 
 The layout fault, tests/faults/layout_mirror_tie_via.patch, leaves out the via
 stack that ties the VSS strap of the LNA's centre column to the guard ring.
@@ -131,7 +193,8 @@ Md, Mr and the dummy islands then reach VSS only through the substrate, and
 LVS fails with unmatched nets on their sources.
 
 Not run: the whole `signoff run signoff/umbgate_core.toml` (its ramp row at
-all five corners), the benches of signoff/umbgate.toml on the extracted core,
+all five corners), the benches of signoff/umbgate.toml on the extracted core
+(so the stability sweep has not been read on the lower LNA coupling),
 antenna and density rules.
 
 ## The trigger drawn
