@@ -11,7 +11,7 @@ REPLICA_CORNERS := ss_cold ff_cold tt
 .PHONY: typical check deps test signoff tables pending crossings replica-300 long-pulse layout layout-png $(addprefix bench-,$(BENCHES))
 
 # whole input at the typical corner, one bench after another, then one table
-typical: deps
+typical: layout
 	@for bench in $(BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
@@ -70,5 +70,5 @@ replica-300:
 long-pulse:
 	signoff sim runs/long_pulse.toml tlp_long --corner tt,ss_cold,ss_hot,ff_hot,ff_cold -j 2 --out build/long_pulse
 
-$(addprefix bench-,$(BENCHES)): bench-%:
+$(addprefix bench-,$(BENCHES)): bench-%: layout
 	signoff sim $(CONFIG) $* --corner $(CORNER)$(if $(JOBS), -j $(JOBS))$(if $(OUT), --out $(OUT))

@@ -24,7 +24,9 @@ Rlna_off lna_off 0 1meg
 save v(pad) v(tlp_src) v(vdd) v(xdut.vdd_esd) v(xdut.vss_core)
 
 * POSITIVE PULSE
-tran 0.05n 160n 0 0.2n
+* The run ends 5 ns into the falling edge: the peak, the flat top and the
+* drops are all read before it, and the extracted core makes every ns costly.
+tran 0.05n 125n 0 0.2n
 let flat = (time ge 90n) * (time le 110n)
 let vpad_pos_peak_v = vecmax(v(pad))
 let pos_peak_time_ns = vecmax((v(pad) ge vpad_pos_peak_v) * time) * 1e9 - 10
@@ -45,7 +47,7 @@ echo "clamp_drop_v = $&clamp_drop_v"
 * A fresh run, so the die starts unpowered again.
 alterparam tlp_open_v=-26.5
 reset
-tran 0.05n 160n 0 0.2n
+tran 0.05n 125n 0 0.2n
 let flat = (time ge 90n) * (time le 110n)
 let vpad_neg_peak_v = -vecmin(v(pad))
 let ipad_neg_a = mean(flat * (v(pad) - v(tlp_src))) / mean(flat) / 50

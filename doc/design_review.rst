@@ -36,8 +36,9 @@ specification would be missed, and *minor* where a figure reads a little off.
      - serious
      - M1, Md and Mr share L = 0.25 um with 2 um fingers. The gm/ID script
        prints the expected 3 sigma from the kit's mismatch.
-     - The locked replica row, 30 samples at each corner, and one 300-sample
-       run at tt outside CI, recorded in doc/bias_design.md.
+     - The locked replica row, 30 samples at each corner, and 300-sample runs
+       at tt, ss_cold and ff_cold outside CI (``make replica-300``), recorded
+       in doc/bias_design.md.
    * - R3
      - NF of the extracted core at ss_hot without gate resistance. The kit's
        nfet_01v8 has rgatemod = 0, so 5 um fingers contacted at one end add
@@ -59,9 +60,10 @@ specification would be missed, and *minor* where a figure reads a little off.
      - Sizing the pad diodes from the plain models, which drop 1.0 to 1.1 V at
        0.5 A for any area.
      - serious
-     - Plain diodes in the schematic, series resistance from the kit's ESD
-       diode subcircuits in the level above, perimeter from a cited current
-       density, capacitance charged to the pad budget.
+     - Plain diodes in the schematic, perimeter from a cited current density,
+       capacitance charged to the pad budget. The series resistance first
+       came from the kit's ESD diode subcircuits, and now from the drawn
+       geometry (G1).
      - The tlp bench with the estimate, and doc/esd_sizing.md.
    * - R6
      - The 10 us ramp at ss_hot with a 0.76 us detector. The RC node sits at

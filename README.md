@@ -8,27 +8,34 @@ as one block because the pad capacitance costs more noise figure than the
 amplifier does. A tester with no RF instrument screens each die through the
 replica current on TEST and the pad leakage with the LNA off.
 
-The protection is an externally triggered clamp: an RC detector and three
-inverters decide when a wide nfet_01v8 rail clamp conducts. A positive pulse
-on the pad flows through the p+/n-well diode into VDD and through the clamp to
-VSS, a negative one from VSS through the n+/p-well diode.
+The protection is an externally triggered clamp: an RC detector, a hold timer
+and a chain of inverters decide when a wide nfet_01v8 rail clamp conducts. A
+positive pulse on the pad flows through the p+/n-well diodes into VDD and
+through the clamp to VSS, a negative one from VSS through the n+/p-well
+diodes. The blocks inside the dashed box are drawn as one core, umbgate_core,
+by layout/umbgate_core.py; the coils, the DC block, the divider and the test
+mux stay schematic in the level above.
 
 ```
-                  +--------------+  gate  +------------+  +--------------+
-   VDD -----------| rail_trigger |------->| rail_clamp |--| supply_decap |-- VSS
-    |             +--------------+        +------------+  +--------------+
-    Dp (esd_diodes)
-    |
-   50 ohm --- PAD --- Lg 8 nH --- Cdc --- Rg --+-- M1 --- M2 --+-- Ld 3 nH to VDD
-    |        35 fF                             |   |     |     +-- C1, C2 --- RFOUT (50 ohm)
-    Dn (esd_diodes)                            |   |     gate <-- VCAS or VSS (test_mux)
-    |                                          |   Ls 0.5 nH to VSS
-   VSS                                         Rb
-                                               |
-   IREF --> bias_mirror: Md under Mdc, VCAS --- bias switch (test_mux)
-            replica Mr under Mrc -------------- TEST (Mr gate switched in test_mux)
+ chip VDD ----+---------------------------+----------------------- Ld 3 nH (Q 8) --+
+              | 0.2 ohm                    |                                        |
+  +- - - - - -|- - - - - - - - - umbgate_core (drawn) - - - - - - - - - - - - - - -|- - +
+  |        VDD_ESD                        VDD                                      DRAIN |
+  |           |                            |                                        |    |
+  |          Dp  14 stripes      rail_trigger -> rail_clamp, supply_decap       M2 (CASG)|
+  |           |                            |                                        |    |
+  |         PAD_P         Dn 10 stripes   VSS ---- every body, ties, Dn, clamp   cascode |
+  |           |            |                                                        |    |
+  |           |          PAD_N                                               GATE - M1   |
+  |           |            |                bias_mirror: Md, Mdc, VCAS,            |     |
+  |           |            |                replica Mr, Mrc -> TEST             SOURCE   |
+  +- - - - - -|- - - - - - | - - - - - - - - - - - - - - - - - - - - - - - - - - -|- - - +
+           1.5 ohm      4.3 ohm       VSS -- 0.2 ohm -- chip VSS        Ls 0.5 nH to core VSS
+              +---- PAD ---+-- Lg 8 nH -- Cdc -- Rgate 1 ohm -- GATE
+                     |
+             50 ohm source, 35 fF pad metal          C1, C2 divider from DRAIN -- RFOUT (50 ohm)
 
-   REPLICA_EN, LNA_OFF --> test_mux   (the test-mode decoder is not built yet)
+   IREF, VCAS, BIASSW, MRG, CASG <-> test_mux <-- REPLICA_EN, LNA_OFF (decoder not built yet)
 ```
 
 ## Results
@@ -92,25 +99,30 @@ passives against transistors) have not been run yet.
 ## Running it
 
 The project needs these tools on the PATH: `signoff`, the sign-off command,
-which judges every row, and ngspice 45 with the SKY130 PDK under `$PDK_ROOT`
-(sky130A). Python 3 needs numpy, scipy, scikit-rf, matplotlib and pytest.
-Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. While
-rows stand in signoff/pending its last line is `SIGNOFF OPEN`.
+which judges every row, ngspice 45, Magic, Netgen and KLayout, with the
+SKY130 PDK under `$PDK_ROOT` (sky130A). The Python packages are listed in
+requirements.txt (numpy, scipy, scikit-rf, matplotlib, pytest, gdstk), and
+both commands below install them first. Only a `signoff run` whose last line
+is `SIGNOFF PASS` is signed off. While rows stand in signoff/pending its last
+line is `SIGNOFF OPEN`.
 
 The whole input at typical, with one table of every row at tt:
 
     make typical
 
-The tests, which are what CI runs (unit tests of the measurements, then the
-whole sign-off at every corner):
+The tests, which are what CI runs (unit tests of the measurements, the core
+layout from its script, then both configurations whole at every corner):
 
     make check
 
-`make bench-NAME CORNER=ss_hot` runs one bench at one corner, and
-`make tables` writes the gm/ID tables in tables/. `.ci/run` installs the
-Python packages, runs `make check` and prints signoff/pending. On 8 cores a
-whole `.ci/run` in a fresh clone took 177 s: 36 s of unit tests and 140 s of
-sign-off, of which the planted fault took 38 s.
+`make bench-NAME CORNER=ss_hot` runs one bench at one corner, `make layout`
+writes build/gds/umbgate_core.gds and prints its series resistances, and
+`make tables` writes the gm/ID tables in tables/. `.ci/run` installs what it
+uses, runs `make check` and prints signoff/pending.
+
+Runs outside CI, recorded in doc/: `make crossings` (doc/crossings.md),
+`make replica-300` (doc/bias_design.md), `make long-pulse`
+(doc/esd_sizing.md) and `make layout-png` (doc/umbgate_core_layout.png).
 
 ## Layout of the repository
 
@@ -120,6 +132,8 @@ sign-off, of which the planted fault took 38 s.
 | benches/ | ngspice decks, one a figure group |
 | umbgate/ | measurements the benches call after ngspice, and the gm/ID script |
 | tables/ | gm/ID tables written by `make tables` |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the two configurations (umbgate, kind models, and umbgate_core, kind analog), the locked limits and the pending list |
+| layout/ | the gdstk script of the core and the script of its picture |
+| runs/ | configurations for runs outside CI: crossing corners and the long pulse |
 | tests/ | unit tests, their decks in tests/cases, planted faults in tests/faults |
 | doc/ | design notes, the design review and one note for each design failure |

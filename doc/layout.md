@@ -74,8 +74,8 @@ Four inner nets of the core's top level carry labels for the benches.
 - A substrate tap stripe runs down each gap between the columns.
 - Each island has a drain bar and a source bar on met3, 0.5 um apart, each
   over the met2 of its own columns only. The columns of the node between M1
-  and M2 (and of rd and rep, so that Md and Mr see the same) carry met1 only
-  under their own bar, with li along the rest.
+  and M2 (and of rd and rep, so that Md and Mr see the same) and M2's drain
+  columns carry met1 only under their own bar, with li along the rest.
 - In each half of the arrays the x strap (met4) lies on the side towards the
   centre and the SOURCE and DRAIN straps on the outer side, so no two straps
   of different nets run side by side. A met5 bar over the top M1 row joins the
@@ -163,6 +163,12 @@ pitch. The cascode node was then named xlna_x.
 | GATE, all | 121.5 | 104.8 |
 | SOURCE, all | 183.0 | 104.8 |
 | cascode, all | 243.7 | 131.3 |
+
+M2's drain columns then still carried met1 over the whole finger beside the
+cascode node's li, and the extracted core read K below one above 13 GHz
+(doc/failures/cascode_drain_coupling.md). With their met1 only under the
+drain bar, DRAIN to cascode reads 23.2 fF and CASG to DRAIN 11.7 fF, from
+the same extraction.
 
 What is left on the pads is mostly the ladder itself. The li of each diode
 stripe faces the li of its two ties 0.35 um away over the whole stripe, about
