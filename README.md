@@ -40,61 +40,79 @@ mux stay schematic in the level above.
 
 ## Results
 
-Every figure below is from the whole sign-off run of this revision
-(`signoff run signoff/umbgate.toml`, run by `make check`), simulated on the
-schematic: every block is transistors and kit passives, with estimated wire
-loads, and nothing is drawn or extracted yet. The specification asks for the
-binding rows on an extracted layout, so none of them is signed off until the
-core is drawn. A row's worst figure is over the five corners (tt, ss_cold,
-ss_hot, ff_hot, ff_cold) unless the row names fewer.
+The figures below come from the whole sign-off run in a fresh clone of
+revision 125bae2 (`.ci/run`, which runs `make check`), with the core
+extracted from its layout (capacitance only, Magic) and the coils, the DC
+block, the divider and the test mux on the schematic. Revision 33b1b52 changes
+only the pulse bench's end time and time limit. A row's worst figure is over
+the five corners (tt, ss_cold, ss_hot, ff_hot, ff_cold) unless the row names
+fewer.
+
+That run did not finish its pulse and replica rows. The pulse runs on the
+extracted core were ended by the tool's 30-minute limit, which is why the
+pulse bench now has 110 minutes, and the run was stopped during the replica
+samples. For those rows the table gives the schematic figures and says so.
 
 | Row | Limit | Worst | Corner | Status | Source |
 |---|---|---|---|---|---|
-| nf | at most 5.0 dB | 2.70 dB | ss_hot | met | schematic |
-| s21 | at least 11 dB | 12.71 dB | ss_hot | met | schematic |
-| s11 | at most -7 dB | -11.07 dB | ff_hot | met | schematic |
-| s11_10db (stretch) | at most -10 dB | -11.07 dB | ff_hot | met | schematic |
-| stability_k | at least 1 | 4.93 | ff_cold | met | schematic |
-| stability_delta | at most 1 | 0.9943 | ss_hot | met | schematic |
-| iip3 (stretch) | at least -10 dBm | -1.71 dBm | tt only | met | schematic |
-| function_tt | at least 11 dB | 14.18 dB | tt only | met | schematic |
-| function | at least 11 dB | 12.70 dB | ss_hot | met | schematic |
-| power | at most 12 mW | 5.77 mW | tt only | met | schematic |
-| esd_positive | at most 3.6 V | 2.82 V | ss_cold | met | schematic |
-| esd_negative | at most 3.6 V | 1.27 V | ss_cold | met | schematic |
-| false_trigger | at most 0.3 V | 0.068 V | ss_hot | met | schematic |
-| clamp_leakage | at most 1 uA | 0.041 uA | ff_hot | met | schematic |
-| replica | within +/-15 % | 12.46 % | ff_cold, 3 sigma of 30 samples | met | schematic |
+| nf | at most 5.0 dB | 3.06 dB | ss_hot | met | extracted |
+| s21 | at least 11 dB | 11.40 dB | ss_hot | met | extracted |
+| s11 | at most -7 dB | -10.78 dB | ff_hot | met | extracted |
+| s11_10db (stretch) | at most -10 dB | -10.78 dB | ff_hot | met | extracted |
+| stability_k | at least 1 | 3.38 at 5.66 GHz | ff_cold | met | extracted |
+| stability_delta | at most 1 | 0.9943 | ss_hot | met | extracted |
+| iip3 (stretch) | at least -10 dBm | -1.04 dBm | tt only | met | extracted |
+| function_tt | at least 11 dB | 13.20 dB | tt only | met | extracted |
+| function | at least 11 dB | 11.39 dB | ss_hot | met | extracted |
+| power | at most 12 mW | 5.77 mW | tt only | met | extracted |
+| esd_positive | at most 3.6 V | 3.28 V | ss_cold | not read on the extracted core | schematic |
+| esd_negative | at most 3.6 V | 3.11 V | ss_cold | not read on the extracted core | schematic |
+| false_trigger | at most 0.3 V | 0.074 V | ss_hot | met | extracted |
+| clamp_leakage | at most 1 uA | 0.28 uA | ff_hot | met | extracted |
+| replica | within +/-15 % | 10.68 % | ff_cold, 3 sigma of 300 samples | not read on the extracted core | schematic |
 | model_nf | within +/-0.5 dB | none | | pending, model not built | model |
-| logic_bench | at most 0 | none | | pending, decoder not built | |
-| logic_reset | at most 0 | none | | pending, decoder not built | |
-| logic_setup | at least 0 ns | none | | pending, decoder not built | |
-| logic_hold | at least 0 ns | none | | pending, decoder not built | |
-| logic_route | at most 0 | none | | pending, decoder not built | |
-| pad_capacitance (own row) | at most 250 fF | 97 fF | ss_hot | met | schematic |
+| logic_bench, logic_reset | at most 0 | none | | pending, decoder not built | |
+| logic_setup, logic_hold, logic_route | | none | | pending, decoder not built | |
+| pad_capacitance (own row) | at most 250 fF | 404 fF | ss_hot | missed, listed in signoff/pending | extracted |
+| false_trigger, core alone (umbgate_core) | at most 0.3 V | 0.074 V | ss_hot | met | extracted |
 
-The greatest |delta| sits at 0.1 GHz, the bottom of the stability sweep,
-where both ports are DC-blocked and reflect almost fully. K is at least 4.9
-over the whole sweep.
+The schematic pulse figures are from `signoff sim signoff/umbgate.toml tlp`
+at the five corners on the same diodes and estimates, and the replica figure
+from `make replica-300` (doc/bias_design.md). One replica run at tt without
+mismatch read +1.04 % on the extracted core.
+
+signoff/umbgate_core.toml passed whole in that run (`SIGNOFF PASS`): zero
+errors in KLayout's and Magic's DRC, LVS matched (114 devices, 14 ports, as the LVS report counts them), its
+ramp row at five corners, and the layout fault caught by LVS. The core is
+29,425 um2 (223.6 by 131.6 um).
+
+![Core layout](doc/umbgate_core_layout.png)
+
+The pad capacitance misses the project's own 250 fF budget. The diodes are
+sized by contact count for the pulse rows, and their li and tie contacts
+beside every stripe cost about 180 fF of wiring (three attempts in
+doc/failures/pad_capacitance_extracted.md). NF and S11 are met with it, but
+S21 at ss_hot has only 0.4 dB of margin on the extracted core, against 1.9 dB
+on the schematic.
 
 The review figures printed beside the rows, from the same run:
 
 | Figure | tt | Range over corners |
 |---|---|---|
-| LNA current (sparam, function) | 2.97 mA | 2.96 to 3.00 mA |
-| S22 at 2.44 GHz | -18.6 dB | -18.6 to -7.3 dB |
-| Pulse drops at +0.5 A: diode, rails, clamp | 1.20, 0.20, 1.31 V | clamp up to 1.37 V at ss_hot |
-| Positive pulse peak time | 10.05 ns | 10.02 to 10.05 ns |
-| VDD peak on the positive pulse | 1.54 V | 1.43 to 1.64 V |
-| Trigger time constant (ramp) | 0.416 us | 0.310 to 0.539 us |
-| VDD at the clamp gate's ramp peak | 0.61 V | 0.47 to 0.83 V |
+| LNA current (sparam) | 2.97 mA | 2.96 to 2.99 mA |
+| S22 at 2.44 GHz | -15.2 dB | -15.2 to -6.3 dB |
+| Trigger time constant (ramp) | 0.434 us | 0.327 to 0.560 us |
+| VDD at the clamp gate's ramp peak | 0.63 V | 0.47 to 0.84 V |
 
-Open items are listed in signoff/pending, which CI prints. They are the model
-and its row, the test-mode decoder with its bench and flow rows, the level with
-the decoder, the drawn core and its configuration of kind analog, the planted
-faults that come with those parts, the production test procedure and the
-datasheet. The crossing runs (slow and cold, fast and hot at low supply,
-passives against transistors) have not been run yet.
+The trigger time constant at ss_hot (0.560 us) is just above the plan's
+0.55 us, and the ramp row still holds there with 0.074 V.
+
+Open items are listed in signoff/pending, which CI prints. They are the pad
+capacitance row, the model and its row, the test-mode decoder with its bench
+and flow rows, the level with the decoder, the planted faults that come with
+those parts, the production test procedure and the datasheet. The crossing
+runs (doc/crossings.md) were made on the schematic before the core was drawn,
+and have not been repeated on the extracted core.
 
 ## Running it
 

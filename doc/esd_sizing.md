@@ -168,23 +168,22 @@ chosen over MOS so that the pulse puts no stress on thin oxide.
 
 ## Results
 
-Schematic, whole umbgate_analog, from
-`signoff sim signoff/umbgate.toml tlp --corner CORNER` and the same for ramp
-and leakage. The pulse source is a 50 ohm line whose open-circuit level gives
-0.5 A at 3.0 V (positive) or 1.5 V (negative) on the pad, and the delivered
-current is printed beside the peaks.
+Pulse figures from `signoff sim signoff/umbgate.toml tlp --corner CORNER` on
+the schematic, with 14 and 10 stripes, the 3000 um clamp and the geometry
+estimates, before the hold timer was added. Ramp and leakage figures from the
+whole sign-off run of revision 125bae2 on the extracted core. The pulse rows
+have not been read on the extracted core yet (see the README).
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | ff_cold | Limit |
 |---|---|---|---|---|---|---|
-| vpad_pos_peak_v | 2.719 | 2.823 | 2.672 | 2.615 | 2.755 | 3.6 |
-| vpad_neg_peak_v | 1.230 | 1.268 | 1.168 | 1.168 | 1.268 | 3.6 |
-| vgate_max_v | 0.013 | 0.011 | 0.068 | 0.017 | 0.007 | 0.3 |
-| iclamp_ua | 0.0010 | 0.00004 | 0.017 | 0.041 | 0.00006 | 1.0 |
-| vdd_peak_v | 1.542 | 1.639 | 1.479 | 1.429 | 1.596 | |
-| diode_drop_v | 1.201 | 1.314 | 1.092 | 1.092 | 1.314 | |
-| rail_drop_v | 0.202 | 0.201 | 0.203 | 0.203 | 0.202 | |
-| clamp_drop_v | 1.310 | 1.301 | 1.373 | 1.316 | 1.233 | |
-| ipad_pos_a | 0.506 | 0.504 | 0.507 | 0.508 | 0.505 | |
-| vdd_at_peak_v | 0.611 | 0.834 | 0.592 | 0.470 | 0.801 | |
+| vpad_pos_peak_v (schematic) | 3.110 | 3.282 | 3.055 | 2.950 | 3.142 | 3.6 |
+| vpad_neg_peak_v (schematic) | 3.055 | 3.106 | 2.982 | 2.982 | 3.106 | 3.6 |
+| diode_drop_v (schematic) | 1.740 | 1.866 | 1.619 | 1.622 | 1.871 | |
+| rail_drop_v (schematic) | 0.199 | 0.198 | 0.200 | 0.200 | 0.199 | |
+| clamp_drop_v (schematic) | 1.163 | 1.207 | 1.231 | 1.122 | 1.048 | |
+| vdd_peak_v (schematic) | 1.456 | 1.641 | 1.435 | 1.377 | 1.510 | |
+| vgate_max_v (extracted) | 0.017 | 0.013 | 0.074 | 0.017 | 0.009 | 0.3 |
+| trigger_tau_us (extracted) | 0.434 | 0.529 | 0.560 | 0.346 | 0.327 | |
+| iclamp_ua (extracted) | 0.0048 | 0.0012 | 0.031 | 0.280 | 0.0016 | 1.0 |
 
-The diode drop includes the 0.14 V of the series-resistance estimate.
+The diode drop includes the drop across Rdp.

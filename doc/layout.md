@@ -198,10 +198,11 @@ stack that ties the VSS strap of the LNA's centre column to the guard ring.
 Md, Mr and the dummy islands then reach VSS only through the substrate, and
 LVS fails with unmatched nets on their sources.
 
-Not run: the whole `signoff run signoff/umbgate_core.toml` (its ramp row at
-all five corners), the benches of signoff/umbgate.toml on the extracted core
-(so the stability sweep has not been read on the lower LNA coupling),
-antenna and density rules.
+The whole `signoff run signoff/umbgate_core.toml` then passed in a fresh
+clone of revision 125bae2 (`.ci/run`): DRC, LVS, extraction, the ramp row at
+five corners (worst 0.074 V at ss_hot) and the layout fault. The stability
+sweep on that extraction reads a least K of 3.38 (ff_cold). Antenna and
+density rules were not run.
 
 ## The trigger drawn
 
