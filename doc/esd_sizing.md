@@ -158,7 +158,27 @@ plates fix the start-up state. They now sit after the timer: 0.14 pF from the
 timer's inverter output to VDD and 1.3 pF from the next output to VSS. The
 timer's plate starts empty on an unpowered rail and fills only through
 125 kohm, so it holds the chain in its on state while the detector's inverter
-comes up, and that inverter's output needs no plate. POSTEDGE
+comes up, and that inverter's output needs no plate.
+
+## Clamp on-time
+
+The long-pulse bench (benches/tlp_long.sp) holds +0.5 A for 1 us from the tlp
+bench's 50 ohm line and prints how long the clamp gate stays above VDD/2
+(`make long-pulse`, which runs `signoff sim runs/long_pulse.toml tlp_long` at
+the five corners). The figures below are from the schematic, run before the
+core's layout key was added.
+
+| Corner | clamp_on_ns | Pad peak |
+|---|---|---|
+| tt | not finished | |
+| ss_cold | not finished | |
+| ss_hot | 712.8 ns | 3.056 V |
+| ff_hot | 414.5 ns | 2.950 V |
+| ff_cold | 484.3 ns | 3.142 V |
+
+The three corners that finished hold the clamp on at least 240 ns, twice the
+tlp pulse. The runs at tt and ss_cold did not finish, so those two corners are
+not shown here, and the runs have not been made on the extracted core.
 
 ## Supply decap
 
