@@ -69,7 +69,7 @@ samples. For those rows the table gives the schematic figures and says so.
 | esd_negative | at most 3.6 V | 3.11 V | ss_cold | not read on the extracted core | schematic |
 | false_trigger | at most 0.3 V | 0.074 V | ss_hot | met | extracted |
 | clamp_leakage | at most 1 uA | 0.28 uA | ff_hot | met | extracted |
-| replica | within +/-15 % | 10.68 % | ff_cold, 3 sigma of 300 samples | not read on the extracted core | schematic |
+| replica | within +/-15 % | 10.68 % | ff_cold, 3 sigma of 300 samples | met on the schematic, partly read on the extracted core (below) | schematic |
 | model_nf | within +/-0.5 dB | none | | pending, model not built | model |
 | logic_bench, logic_reset | at most 0 | none | | pending, decoder not built | |
 | logic_setup, logic_hold, logic_route | | none | | pending, decoder not built | |
@@ -78,8 +78,20 @@ samples. For those rows the table gives the schematic figures and says so.
 
 The schematic pulse figures are from `signoff sim signoff/umbgate.toml tlp`
 at the five corners on the same diodes and estimates, and the replica figure
-from `make replica-300` (doc/bias_design.md). One replica run at tt without
-mismatch read +1.04 % on the extracted core.
+from `make replica-300` (doc/bias_design.md). On the extracted core the same
+clone run finished the replica samples below before it was stopped, read from
+each sample's log (mean +/- 3 sigma, which is the row's statistic):
+
+| Corner | Samples | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma |
+|---|---|---|---|---|---|
+| tt | 30 | 0.47 % | 3.18 % | -9.06 % | 10.01 % |
+| ss_hot | 30 | 0.68 % | 2.88 % | -7.95 % | 9.31 % |
+| ss_cold | 24 of 30 | 0.76 % | 3.44 % | -9.56 % | 11.08 % |
+| ff_hot | 14 of 30 | 0.44 % | 3.46 % | -9.94 % | 10.81 % |
+| ff_cold | not reached | | | | |
+
+Sigma is about a fifth above the schematic's, as F1 expected for fingers
+drawn as separate devices.
 
 signoff/umbgate_core.toml passed whole in that run (`SIGNOFF PASS`): zero
 errors in KLayout's and Magic's DRC, LVS matched (114 devices, 14 ports, as the LVS report counts them), its
