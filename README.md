@@ -43,8 +43,9 @@ mux stay schematic in the level above.
 The figures below come from the whole sign-off run in a fresh clone of
 revision 125bae2 (`.ci/run`, which runs `make check`), with the core
 extracted from its layout (capacitance only, Magic) and the coils, the DC
-block, the divider and the test mux on the schematic. Revision 33b1b52 changes
-only the pulse bench's end time and time limit. A row's worst figure is over
+block, the divider and the test mux on the schematic. Later revisions change
+the pulse bench's end time and time limit, make `make typical` and the bench
+targets build the layout first, and touch documents only. A row's worst figure is over
 the five corners (tt, ss_cold, ss_hot, ff_hot, ff_cold) unless the row names
 fewer.
 
