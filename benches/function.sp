@@ -17,9 +17,10 @@ Rsource src pad 50
 Rload rfout 0 50
 
 * TIME STEP
-* A 10 ps pulse train from 3 us forces a time point every 2 to 3 ps once the
-* tone is on, so the ramp keeps coarse steps.
-Vstep step 0 PULSE(0 1 3u 2p 2p 3p 10p)
+* A 40 ps pulse train from 3 us forces a time point every 10 ps, 41 a period,
+* once the tone is on, so the ramp keeps coarse steps. Against a point every
+* 2.5 ps the gain reads 0.03 dB lower (schematic, tt and ss_hot).
+Vstep step 0 PULSE(0 1 3u 10p 10p 10p 40p)
 Rstep step 0 1k
 
 Xdut pad rfout vdd 0 iref test replica_en lna_off umbgate_analog

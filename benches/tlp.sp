@@ -1,6 +1,6 @@
 umbgate transmission-line pulse, unpowered, pad to ground
 .include ../circuits/umbgate_analog.sp
-.option num_threads=1 vntol=1e-4 reltol=3e-3
+.option num_threads=1 vntol=1e-4 reltol=3e-3 abstol=1e-7
 
 * PULSE SOURCE
 * 50 ohm line, 10 ns rise, 100 ns flat. The open-circuit level gives 0.5 A

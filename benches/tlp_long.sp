@@ -1,6 +1,6 @@
 umbgate long transmission-line pulse, unpowered, clamp on-time
 .include ../circuits/umbgate_analog.sp
-.option num_threads=1 vntol=1e-4
+.option num_threads=1 vntol=1e-4 abstol=1e-7
 
 * PULSE SOURCE
 * The 50 ohm line and +0.5 A level of the tlp bench, held for 1 us so that the
