@@ -62,13 +62,13 @@ crossings: deps
 # the replica row with 300 mismatch samples, one folder a corner
 replica-300:
 	@status=0; for corner in $(REPLICA_CORNERS); do \
-		signoff sim $(CONFIG) replica --corner $$corner --samples 300 -j 2 \
+		signoff sim $(CONFIG) replica --corner $$corner --samples 300 -j 6 \
 			--out build/replica_300_$$corner || status=$$?; \
 	done; exit $$status
 
 # the clamp's on-time under a 1 us pulse at every corner
 long-pulse:
-	signoff sim runs/long_pulse.toml tlp_long --corner tt,ss_cold,ss_hot,ff_hot,ff_cold -j 2 --out build/long_pulse
+	signoff sim runs/long_pulse.toml tlp_long --corner tt,ss_cold,ss_hot,ff_hot,ff_cold -j 5 --out build/long_pulse
 
 $(addprefix bench-,$(BENCHES)): bench-%: layout
 	signoff sim $(CONFIG) $* --corner $(CORNER)$(if $(JOBS), -j $(JOBS))$(if $(OUT), --out $(OUT))

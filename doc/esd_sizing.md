@@ -165,20 +165,24 @@ comes up, and that inverter's output needs no plate.
 The long-pulse bench (benches/tlp_long.sp) holds +0.5 A for 1 us from the tlp
 bench's 50 ohm line and prints how long the clamp gate stays above VDD/2
 (`make long-pulse`, which runs `signoff sim runs/long_pulse.toml tlp_long` at
-the five corners). The figures below are from the schematic, run before the
-core's layout key was added.
+the five corners). The figures below are from that run on the extracted core,
+with the bench's `abstol=1e-7` (failures/tlp_timestep.md). The whole run took
+8.5 minutes on five cores.
 
-| Corner | clamp_on_ns | Pad peak |
-|---|---|---|
-| tt | not finished | |
-| ss_cold | not finished | |
-| ss_hot | 712.8 ns | 3.056 V |
-| ff_hot | 414.5 ns | 2.950 V |
-| ff_cold | 484.3 ns | 3.142 V |
+| Corner | clamp_on_ns | pad_held_ns | Pad peak in the first 240 ns |
+|---|---|---|---|
+| tt | 622.5 | 572.9 | 3.110 V |
+| ss_cold | 834.9 | 833.8 | 3.285 V |
+| ss_hot | 770.0 | 678.1 | 3.058 V |
+| ff_hot | 446.8 | 432.8 | 2.949 V |
+| ff_cold | 533.3 | 532.9 | 3.142 V |
 
-The three corners that finished hold the clamp on at least 240 ns, twice the
-tlp pulse. The runs at tt and ss_cold did not finish, so those two corners are
-not shown here, and the runs have not been made on the extracted core.
+The clamp stays on at least 446.8 ns (ff_hot), so at every corner it holds
+well past twice the tlp pulse. pad_held_ns is the time until the pad passes
+3.6 V, which VDD reaches soon after the gate starts to sag. On the schematic,
+before the layout key was added and without the tolerance, the three corners
+that finished read 712.8 ns (ss_hot), 414.5 ns (ff_hot) and 484.3 ns
+(ff_cold).
 
 ## Supply decap
 

@@ -9,4 +9,14 @@ began and the tone amplitude read 5 % low.
 Fix: the breakpoint pulse has a 3 ps flat top, which ngspice does honour (a
 point every 2 to 3 ps once the tone starts, coarse steps during the ramp), the
 run saves only five nodes from zero, and `umbgate.post_tone` resamples the
-window of 61 whole periods itself. The whole bench takes about 9 s at tt.
+window of 61 whole periods itself. The whole bench took about 9 s at tt on
+the schematic.
+
+On the extracted core the same bench took about 10 minutes a corner, most of
+it in the 12,000 points of the last 30 ns. The pulse train now has a 40 ps
+period, which forces a point every 10 ps (41 a period of the tone). Against
+the 2.5 ps points the gain reads 0.03 dB lower on the schematic (14.351
+against 14.383 dB at tt, 12.854 against 12.888 dB at ss_hot), and the
+extracted core at tt reads 13.162 against 13.196 dB in 1.8 minutes instead of
+10 (`signoff sim signoff/umbgate.toml function --corner tt --samples 0`).
+The coarser steps damp the tone a little, so the figure errs low.
