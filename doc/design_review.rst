@@ -151,11 +151,13 @@ specification would be missed, and *minor* where a figure reads a little off.
      - The replica row at ff_cold read 12.46 % from 30 samples, whose sigma is
        itself uncertain by about 13 %.
      - serious
-     - 300-sample runs at tt, ss_cold and ff_cold. Both cold corners read
-       under 13 %, so the devices were kept. Md and Mr sit at the centre of
-       M1's array in islands of their own, with dummies.
-     - ``make replica-300`` (schematic), recorded in doc/bias_design.md, and
-       the replica row on the extracted core at every corner.
+     - 300-sample runs at tt, ss_cold and ff_cold. On the extracted core
+       they read 10.2, 11.8 and 11.4 % (8.9, 9.5 and 10.7 % on the
+       schematic), under 13 %, so the devices were kept. Md and Mr sit at
+       the centre of M1's array in islands of their own, with dummies.
+     - ``make replica-300`` on the extracted core, recorded in
+       doc/bias_design.md, and the replica row on the extracted core at
+       every corner.
    * - F2
      - Clamp and diodes on one VSS, LNA bodies on another, both tapping the
        substrate, so extraction shorts them or bypasses the rail estimate.

@@ -68,31 +68,36 @@ corners, outside CI:
     make replica-300
 
 which runs `signoff sim signoff/umbgate.toml replica --corner CORNER
---samples 300 -j 2 --out build/replica_300_CORNER` for ss_cold, ff_cold and
-tt. The figures are from the schematic of 042b1e7, with the pad core as one
-subcircuit and the replica bench reading the LNA current across Rls alone
-(failures/replica_probe_core_vss.md). Mean and sigma are over the 300
+--samples 300 -j 6 --out build/replica_300_CORNER` for ss_cold, ff_cold and
+tt, on the extracted core with the bench at its operating point. The three
+corners took 11 minutes on six cores. Mean and sigma are over the 300
 `error_pct` values in the samples' run.log files, with the sample standard
 deviation, and the mean +/- 3 sigma matches the row's figure that signoff
 prints.
 
 | Corner | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Row figure | LNA current sigma |
 |---|---|---|---|---|---|---|
-| ss_cold | +0.93 % | 2.86 % | -7.65 % | +9.51 % | 9.51 % | 2.66 % |
-| ff_cold | +1.70 % | 2.99 % | -7.27 % | +10.68 % | 10.68 % | 2.78 % |
-| tt | +1.08 % | 2.59 % | -6.70 % | +8.85 % | 8.85 % | 2.42 % |
+| ss_cold | +1.52 % | 3.43 % | -8.77 % | +11.81 % | 11.81 % | 3.30 % |
+| ff_cold | +0.85 % | 3.53 % | -9.73 % | +11.43 % | 11.43 % | 3.41 % |
+| tt | +0.99 % | 3.08 % | -8.26 % | +10.24 % | 10.24 % | 2.98 % |
 
-With 300 samples sigma is known to about 4 % of itself, so the ff_cold
-figure is 10.7 % within about 0.4 %. That is under 13 %, above which M1, Md
-and Mr would have to grow together, and just inside the 11 % allotted to the
-replica's error. The same runs on the first cut, before the core became one
-subcircuit, read 9.50 % at ss_cold and 10.68 % at ff_cold. The extracted
-core has not been run, and its own mismatch and systematic error come on
-top of these figures.
+With 300 samples sigma is known to about 4 % of itself, so the worst figure,
+11.8 % at ss_cold, stands within about 0.5 %. That is under 13 %, above which
+M1, Md and Mr would have to grow together, but about 0.8 % above the 11 %
+allotted to the replica's error. Sigma is about a fifth above the
+schematic's, as F1 expected for fingers drawn as separate devices. The same
+runs on the schematic of 042b1e7, before the core was drawn, read:
+
+| Corner | Mean | Sigma | Mean + 3 sigma |
+|---|---|---|---|
+| ss_cold | +0.93 % | 2.86 % | +9.51 % |
+| ff_cold | +1.70 % | 2.99 % | +10.68 % |
+| tt | +1.08 % | 2.59 % | +8.85 % |
 
 ## Open
 
-- The LNA current's own spread is 2.7 to 3 % per sigma, so its 3 sigma is 8
-  to 9 % against the 10 % budget, because Md has only 8 fingers.
+- The LNA current's own spread is 3.0 to 3.4 % per sigma on the extracted
+  core (2.4 to 2.8 % on the schematic), so its 3 sigma is 9 to 10 % against
+  the 10 % budget, because Md has only 8 fingers.
 - After power-up at ss_cold CASG needs about 400 ns to reach VCAS and M1's
   gate about 800 ns, so the function bench waits 1 us after its ramp.
