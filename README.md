@@ -41,18 +41,14 @@ mux stay schematic in the level above.
 ## Results
 
 The figures below come from the whole sign-off run in a fresh clone of
-revision 125bae2 (`.ci/run`, which runs `make check`), with the core
-extracted from its layout (capacitance only, Magic) and the coils, the DC
-block, the divider and the test mux on the schematic. Later revisions change
-the pulse bench's end time and time limit, make `make typical` and the bench
-targets build the layout first, and touch documents only. A row's worst figure is over
+revision 8d71d7b with an empty HOME (`.ci/run`, which runs `make check`;
+later revisions touch documents only), with the core extracted from its
+layout (capacitance only, Magic) and the coils, the DC block, the divider and
+the test mux on the schematic. signoff words such a row "met on the
+schematic" because those cells are not drawn. A row's worst figure is over
 the five corners (tt, ss_cold, ss_hot, ff_hot, ff_cold) unless the row names
-fewer.
-
-That run did not finish its pulse and replica rows. The pulse runs on the
-extracted core were ended by the tool's 30-minute limit, which is why the
-pulse bench now has 110 minutes, and the run was stopped during the replica
-samples. For those rows the table gives the schematic figures and says so.
+fewer. The run took 355 s on 8 cores: 33 s of unit tests and 321 s for both
+sign-off configurations.
 
 | Row | Limit | Worst | Corner | Status | Source |
 |---|---|---|---|---|---|
@@ -63,41 +59,26 @@ samples. For those rows the table gives the schematic figures and says so.
 | stability_k | at least 1 | 3.38 at 5.66 GHz | ff_cold | met | extracted |
 | stability_delta | at most 1 | 0.9943 | ss_hot | met | extracted |
 | iip3 (stretch) | at least -10 dBm | -1.04 dBm | tt only | met | extracted |
-| function_tt | at least 11 dB | 13.20 dB | tt only | met | extracted |
-| function | at least 11 dB | 11.39 dB | ss_hot | met | extracted |
+| function_tt | at least 11 dB | 13.16 dB | tt only | met | extracted |
+| function | at least 11 dB | 11.35 dB | ss_hot | met | extracted |
 | power | at most 12 mW | 5.77 mW | tt only | met | extracted |
-| esd_positive | at most 3.6 V | 3.28 V | ss_cold | not read on the extracted core | schematic |
-| esd_negative | at most 3.6 V | 3.11 V | ss_cold | not read on the extracted core | schematic |
+| esd_positive | at most 3.6 V | 3.28 V | ss_cold | met | extracted |
+| esd_negative | at most 3.6 V | 3.11 V | ss_cold | met | extracted |
 | false_trigger | at most 0.3 V | 0.074 V | ss_hot | met | extracted |
 | clamp_leakage | at most 1 uA | 0.28 uA | ff_hot | met | extracted |
-| replica | within +/-15 % | 10.68 % | ff_cold, 3 sigma of 300 samples | met on the schematic, partly read on the extracted core (below) | schematic |
+| replica | within +/-15 % | 11.53 % | ss_cold, 3 sigma of 30 samples | met | extracted |
 | model_nf | within +/-0.5 dB | none | | pending, model not built | model |
 | logic_bench, logic_reset | at most 0 | none | | pending, decoder not built | |
 | logic_setup, logic_hold, logic_route | | none | | pending, decoder not built | |
 | pad_capacitance (own row) | at most 250 fF | 404 fF | ss_hot | missed, listed in signoff/pending | extracted |
 | false_trigger, core alone (umbgate_core) | at most 0.3 V | 0.074 V | ss_hot | met | extracted |
 
-The schematic pulse figures are from `signoff sim signoff/umbgate.toml tlp`
-at the five corners on the same diodes and estimates, and the replica figure
-from `make replica-300` (doc/bias_design.md). On the extracted core the same
-clone run finished the replica samples below before it was stopped, read from
-each sample's log (mean +/- 3 sigma, which is the row's statistic):
-
-| Corner | Samples | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma |
-|---|---|---|---|---|---|
-| tt | 30 | 0.47 % | 3.18 % | -9.06 % | 10.01 % |
-| ss_hot | 30 | 0.68 % | 2.88 % | -7.95 % | 9.31 % |
-| ss_cold | 24 of 30 | 0.76 % | 3.44 % | -9.56 % | 11.08 % |
-| ff_hot | 14 of 30 | 0.44 % | 3.46 % | -9.94 % | 10.81 % |
-| ff_cold | not reached | | | | |
-
-Sigma is about a fifth above the schematic's, as F1 expected for fingers
-drawn as separate devices.
-
-signoff/umbgate_core.toml passed whole in that run (`SIGNOFF PASS`): zero
-errors in KLayout's and Magic's DRC, LVS matched (114 devices, 14 ports, as the LVS report counts them), its
-ramp row at five corners, and the layout fault caught by LVS. The core is
-29,425 um2 (223.6 by 131.6 um).
+The planted fault of signoff/umbgate.toml (Mrc's gate on VDD, in the
+schematic and the layout) failed the replica row, and
+signoff/umbgate_core.toml passed whole (`SIGNOFF PASS`): zero errors in
+KLayout's and Magic's DRC, LVS matched (114 devices, 14 ports, as the LVS
+report counts them), its ramp row at five corners, and the layout fault
+caught by LVS. The core is 29,425 um2 (223.6 by 131.6 um).
 
 ![Core layout](doc/umbgate_core_layout.png)
 
@@ -108,6 +89,19 @@ doc/failures/pad_capacitance_extracted.md). NF and S11 are met with it, but
 S21 at ss_hot has only 0.4 dB of margin on the extracted core, against 1.9 dB
 on the schematic.
 
+The replica row's 30 samples in the same run read, as mean +/- 3 sigma:
+
+| Corner | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma |
+|---|---|---|---|---|
+| tt | +0.47 % | 3.18 % | -9.06 % | +10.01 % |
+| ss_cold | +0.94 % | 3.53 % | -9.64 % | +11.53 % |
+| ss_hot | +0.68 % | 2.88 % | -7.96 % | +9.31 % |
+| ff_hot | +0.04 % | 2.99 % | -8.94 % | +9.02 % |
+| ff_cold | +0.26 % | 3.63 % | -10.63 % | +11.15 % |
+
+`make replica-300` on the extracted core read 10.2 % (tt), 11.8 % (ss_cold)
+and 11.4 % (ff_cold) from 300 samples (doc/bias_design.md).
+
 The review figures printed beside the rows, from the same run:
 
 | Figure | tt | Range over corners |
@@ -116,16 +110,20 @@ The review figures printed beside the rows, from the same run:
 | S22 at 2.44 GHz | -15.2 dB | -15.2 to -6.3 dB |
 | Trigger time constant (ramp) | 0.434 us | 0.327 to 0.560 us |
 | VDD at the clamp gate's ramp peak | 0.63 V | 0.47 to 0.84 V |
+| Diode drop at +0.5 A, Rdp included (tlp) | 1.74 V | 1.62 to 1.87 V |
+| Clamp drop at +0.5 A (tlp) | 1.16 V | 1.05 to 1.23 V |
 
 The trigger time constant at ss_hot (0.560 us) is just above the plan's
-0.55 us, and the ramp row still holds there with 0.074 V.
+0.55 us, and the ramp row still holds there with 0.074 V. The clamp stays on
+at least 447 ns under a 1 us pulse of +0.5 A at every corner (`make
+long-pulse` on the extracted core, doc/esd_sizing.md).
 
 Open items are listed in signoff/pending, which CI prints. They are the pad
 capacitance row, the model and its row, the test-mode decoder with its bench
 and flow rows, the level with the decoder, the planted faults that come with
 those parts, the production test procedure and the datasheet. The crossing
-runs (doc/crossings.md) were made on the schematic before the core was drawn,
-and have not been repeated on the extracted core.
+runs (doc/crossings.md) were repeated on the extracted core, and every row of
+the specification holds there.
 
 ## Running it
 

@@ -192,22 +192,22 @@ chosen over MOS so that the pulse puts no stress on thin oxide.
 
 ## Results
 
-Pulse figures from `signoff sim signoff/umbgate.toml tlp --corner CORNER` on
-the schematic, with 14 and 10 stripes, the 3000 um clamp and the geometry
-estimates, before the hold timer was added. Ramp and leakage figures from the
-whole sign-off run of revision 125bae2 on the extracted core. The pulse rows
-have not been read on the extracted core yet (see the README).
+From the whole sign-off run in a fresh clone of revision 8d71d7b, on the
+extracted core with the tlp bench's `abstol=1e-7` (failures/tlp_timestep.md).
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | ff_cold | Limit |
 |---|---|---|---|---|---|---|
-| vpad_pos_peak_v (schematic) | 3.110 | 3.282 | 3.055 | 2.950 | 3.142 | 3.6 |
-| vpad_neg_peak_v (schematic) | 3.055 | 3.106 | 2.982 | 2.982 | 3.106 | 3.6 |
-| diode_drop_v (schematic) | 1.740 | 1.866 | 1.619 | 1.622 | 1.871 | |
-| rail_drop_v (schematic) | 0.199 | 0.198 | 0.200 | 0.200 | 0.199 | |
-| clamp_drop_v (schematic) | 1.163 | 1.207 | 1.231 | 1.122 | 1.048 | |
-| vdd_peak_v (schematic) | 1.456 | 1.641 | 1.435 | 1.377 | 1.510 | |
-| vgate_max_v (extracted) | 0.017 | 0.013 | 0.074 | 0.017 | 0.009 | 0.3 |
-| trigger_tau_us (extracted) | 0.434 | 0.529 | 0.560 | 0.346 | 0.327 | |
-| iclamp_ua (extracted) | 0.0048 | 0.0012 | 0.031 | 0.280 | 0.0016 | 1.0 |
+| vpad_pos_peak_v | 3.110 | 3.285 | 3.058 | 2.948 | 3.143 | 3.6 |
+| vpad_neg_peak_v | 3.055 | 3.106 | 2.982 | 2.982 | 3.106 | 3.6 |
+| diode_drop_v | 1.740 | 1.866 | 1.619 | 1.622 | 1.871 | |
+| rail_drop_v | 0.199 | 0.198 | 0.200 | 0.200 | 0.199 | |
+| clamp_drop_v | 1.163 | 1.209 | 1.233 | 1.120 | 1.046 | |
+| vdd_peak_v (rough) | 1.541 | 1.635 | 1.517 | 1.388 | 1.530 | |
+| vgate_max_v | 0.017 | 0.013 | 0.074 | 0.017 | 0.009 | 0.3 |
+| trigger_tau_us | 0.434 | 0.529 | 0.560 | 0.346 | 0.327 | |
+| iclamp_ua | 0.0048 | 0.0012 | 0.031 | 0.280 | 0.0016 | 1.0 |
 
+The pulse peaks are within 3 mV of the schematic's (3.282 V and 3.106 V at
+ss_cold), since the extracted wiring capacitance does not carry the pulse
+current and the rail resistances are the estimates in umbgate_analog.
 The diode drop includes the drop across Rdp.

@@ -17,3 +17,7 @@ settled behind Rb (failures/replica_bias_settling.md). An operating point has
 every node settled, and it read the same figures at tt: error_pct 1.0407
 against 1.0408 %, ilna_ma 2.9742 mA in both
 (`signoff sim signoff/umbgate.toml replica --corner tt --samples 0`).
+
+With the three changes the clean-clone `.ci/run` of revision 8d71d7b took
+355 s: 33 s of unit tests and 321 s for both configurations, of which the
+models configuration's rows took 205 s and its fault 81 s.
