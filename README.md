@@ -41,14 +41,15 @@ mux stay schematic in the level above.
 ## Results
 
 The figures below come from the whole sign-off run in a fresh clone of
-revision 8d71d7b with an empty HOME (`.ci/run`, which runs `make check`;
-later revisions touch documents only), with the core extracted from its
-layout (capacitance only, Magic) and the coils, the DC block, the divider and
-the test mux on the schematic. signoff words such a row "met on the
-schematic" because those cells are not drawn. A row's worst figure is over
-the five corners (tt, ss_cold, ss_hot, ff_hot, ff_cold) unless the row names
-fewer. The run took 355 s on 8 cores: 33 s of unit tests and 321 s for both
-sign-off configurations.
+revision 8d71d7b with an empty HOME (`.ci/run`, which runs `make check`),
+with the core extracted from its layout (capacitance only, Magic) and the
+coils, the DC block, the divider and the test mux on the schematic. Later
+revisions change documents, the wording of a planted fault's header and the
+time limit of the long-pulse run outside CI. signoff prints these rows as
+"met on the schematic" because those cells are not drawn. A row's worst
+figure is over the five corners (tt, ss_cold, ss_hot, ff_hot, ff_cold) unless
+the row names fewer. The run took 355 s on 8 cores: 33 s of unit tests and
+321 s for both sign-off configurations.
 
 | Row | Limit | Worst | Corner | Status | Source |
 |---|---|---|---|---|---|
