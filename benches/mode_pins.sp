@@ -1,11 +1,11 @@
 * mode_pins
 * Kit cells stand where the decoder's registered outputs will drive the pins.
 * signoff supplies the sky130_fd_sc_hd cells by name, so no library is included.
-* The replica pin switches at 1 ns after an operating point in normal mode, or,
-* with replica_dc=1, stands at its level from the operating point on.
+* The replica pin stands at its level from the operating point on, since the
+* replica bench reads DC currents.
 
-.subckt mode_pins REPLICA_EN LNA_OFF VDD VSS replica=0 lna_off=0 replica_dc=0
-Vreplica replica_in VSS PWL(0 {replica_dc*replica*vdd} 1n {replica_dc*replica*vdd} 1.1n {replica*vdd})
+.subckt mode_pins REPLICA_EN LNA_OFF VDD VSS replica=0 lna_off=0
+Vreplica replica_in VSS {replica*vdd}
 Xreplica1 replica_in VSS VSS VDD VDD replica_n sky130_fd_sc_hd__inv_1
 Xreplica2 replica_n VSS VSS VDD VDD REPLICA_EN sky130_fd_sc_hd__inv_1
 Vlna_off lna_off_in VSS PWL(0 0 1n 0 1.1n {lna_off*vdd})

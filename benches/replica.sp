@@ -18,7 +18,7 @@ Rload RFOUT 0 50
 * MODE PINS
 * Replica mode from the operating point on: the bench reads DC currents, and
 * an operating point has every gate settled, including M1's behind Rb.
-Xmodes REPLICA_EN LNA_OFF VDD 0 mode_pins replica=1 lna_off=0 replica_dc=1
+Xmodes REPLICA_EN LNA_OFF VDD 0 mode_pins replica=1 lna_off=0
 
 Xdut PAD RFOUT VDD 0 IREF TEST REPLICA_EN LNA_OFF umbgate_analog
 
