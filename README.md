@@ -47,8 +47,8 @@ coils, the DC block, the divider and the test mux on the schematic. Later
 revisions change documents, the wording of a planted fault's header, the time
 limit of the long-pulse run outside CI, and the replica pin's source in
 benches/mode_pins.sp, now a plain DC level. The clean-clone run of b87690d
-after that last change read the same table but for one replica sample's least
-figure (-10.628 against -10.629 %) and took 339 s. signoff prints these rows
+after that last change read the same table but for the replica row's lower
+bound at ss_cold (-10.628 against -10.629 %) and took 339 s. signoff prints these rows
 as "met on the schematic" because those cells are not drawn. A row's worst
 figure is over the five corners (tt, ss_cold, ss_hot, ff_hot, ff_cold) unless
 the row names fewer. The run took 355 s on 8 cores: 33 s of unit tests and
