@@ -3,12 +3,13 @@ CORE_CONFIG := signoff/umbgate_core.toml
 CORNER ?= tt
 OUT ?=
 JOBS ?=
-BENCHES := sparam noise tlp ramp leakage replica power function twotone
+BENCHES := sparam noise tlp ramp leakage replica power function twotone model
+ALL_CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_cold
 CROSSING_CORNERS := ss_cold_low_rc,ff_hot_high_rc,ff_hot_low_vdd
 CROSSING_BENCHES := tlp ramp leakage replica sparam noise power
 REPLICA_CORNERS := ss_cold ff_cold tt
 
-.PHONY: typical check deps test signoff tables pending crossings replica-300 long-pulse layout layout-png $(addprefix bench-,$(BENCHES))
+.PHONY: typical check deps test signoff tables pending crossings replica-300 long-pulse layout layout-png model-sweep test-limits datasheet-plots $(addprefix bench-,$(BENCHES))
 
 # whole input at the typical corner, one bench after another, then one table
 typical: layout
@@ -69,6 +70,24 @@ replica-300:
 # the clamp's on-time under a 1 us pulse at every corner
 long-pulse:
 	signoff sim runs/long_pulse.toml tlp_long --corner tt,ss_cold,ss_hot,ff_hot,ff_cold -j 5 --out build/long_pulse
+
+# the model against LNA current and pad capacitance at every corner, and its figures in doc/
+model-sweep: layout
+	signoff sim runs/model_sweep.toml model_sweep --corner $(ALL_CORNERS) -j 3 --out build/model_sweep
+	python3 -m umbgate.model_plot build/model_sweep
+
+# production test limits: needs model-sweep and replica-300 first
+test-limits: layout
+	signoff sim runs/test_limits.toml power leakage testmode continuity --corner $(ALL_CORNERS) -j 5 --out build/test_limits
+	python3 -m umbgate.test_limits --sweep build/model_sweep --runs build/test_limits \
+		--replica build/replica_300 --output doc/test_limits.md
+
+# datasheet curves from the transistor benches; the pad capacitance row misses, so the
+# sim's status is printed and the plot script fails on any missing run file
+datasheet-plots: layout
+	@status=0; signoff sim $(CONFIG) sparam noise tlp --corner $(ALL_CORNERS) -j 3 --out build/datasheet || status=$$?; \
+		echo "signoff sim exit status $$status"
+	python3 -m umbgate.datasheet_plots build/datasheet doc
 
 $(addprefix bench-,$(BENCHES)): bench-%: layout
 	signoff sim $(CONFIG) $* --corner $(CORNER)$(if $(JOBS), -j $(JOBS))$(if $(OUT), --out $(OUT))

@@ -26,7 +26,9 @@ meas tran vld_mid avg v(xdut.ld_mid) from=13u to=14u
 meas tran vdrain avg v(xdut.drain) from=13u to=14u
 let pdd_mw = -1000*isupply*$&vdd_v
 let ilna_ma = 1000*(vld_mid - vdrain)/rld_ohm
+let isupply_ma = -1000*isupply
 echo "pdd_mw = $&pdd_mw"
 echo "ilna_ma = $&ilna_ma"
+echo "isupply_ma = $&isupply_ma"
 .endc
 .end

@@ -42,6 +42,7 @@ echo "ipad_pos_a = $&ipad_pos_a"
 echo "diode_drop_v = $&diode_drop_v"
 echo "rail_drop_v = $&rail_drop_v"
 echo "clamp_drop_v = $&clamp_drop_v"
+wrdata tlp_positive.dat v(pad) v(vdd)
 
 * NEGATIVE PULSE
 * A fresh run, so the die starts unpowered again.
@@ -53,5 +54,6 @@ let vpad_neg_peak_v = -vecmin(v(pad))
 let ipad_neg_a = mean(flat * (v(pad) - v(tlp_src))) / mean(flat) / 50
 echo "vpad_neg_peak_v = $&vpad_neg_peak_v"
 echo "ipad_neg_a = $&ipad_neg_a"
+wrdata tlp_negative.dat v(pad) v(xdut.vss_core)
 .endc
 .end

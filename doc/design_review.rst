@@ -5,8 +5,7 @@ The plan was read for faults before any circuit existed (findings R1 to
 R13), and a second reading of the plan added two cases (D1 and D2). The
 first cut was then read with its figures in hand (F1 to F7), and the plan for
 the drawn core, the model and the test-mode level was read again (G1 to G5).
-Each
-finding below is kept with the failing case that showed it, how serious it
+Deriving the production limits found one more (P1). Each finding below is kept with the failing case that showed it, how serious it
 is, what we changed, and the test or run that now covers it. Severity is *serious* where a row of the
 specification would be missed, and *minor* where a figure reads a little off.
 
@@ -220,10 +219,16 @@ specification would be missed, and *minor* where a figure reads a little off.
    * - G3
      - The model's noise parameters have no source in the kit.
      - serious
-     - Comes with the model: M1's noise parameters fitted from .noise runs at
-       several source terminations, diodes biased as in operation, the core's
-       capacitances read from the extracted netlist.
-     - Not built yet. The model_nf row is listed in signoff/pending.
+     - The model bench fits M1's four noise parameters from .noise runs of M1
+       alone at several source terminations, and the full gate, drain and
+       source correlation from runs with the source terminated too, because
+       the kit's bulk network carries a noise current once the source moves on
+       Ls (doc/failures/model_noise_bulk_current.md). The diodes are biased as
+       in operation and the wiring capacitances are read from the extracted
+       netlist. See doc/model.md.
+     - The model_nf row at every corner on the extracted core, with
+       nf_error_db within 0.007 dB in the model bench's five-corner run
+       recorded in doc/model.md.
    * - G4
      - With IREF flowing the mirror branches bury the clamp's leakage.
      - serious
@@ -238,3 +243,18 @@ specification would be missed, and *minor* where a figure reads a little off.
        one in the schematic as drawn, with the totals re-sized.
      - LVS of the core, the ramp rows of both configurations, and
        ``trigger_tau_us``, printed by the ramp bench of signoff/umbgate.toml.
+   * - P1
+     - The replica window that proves the LNA current inside the model's bias
+       window from the replica alone starts near 154 uA, above the nominal
+       die's 148.5 uA, because the S21 margin at ss_hot is about 8 % of bias
+       and the replica's 3 sigma is about 11 %. Binned on it, most good dies
+       fail.
+     - serious
+     - None in the circuit yet. The production test screens the bias with the
+       normal-mode supply current, which reads the LNA current to within the
+       auxiliary branches, and bins the replica die by die on the
+       specification's 15 % against that current. The derived window is kept
+       and logged. More S21 margin at ss_hot or a tighter replica would let
+       the replica bin alone.
+     - ``make test-limits``, which counts the mismatch samples that each
+       screen passes (doc/test_limits.md, doc/test_procedure.md).
