@@ -3,16 +3,16 @@ CORE_CONFIG := signoff/umbgate_core.toml
 CORNER ?= tt
 OUT ?=
 JOBS ?=
-BENCHES := sparam noise tlp ramp leakage replica power function twotone model
+BENCHES := sparam noise tlp ramp leakage replica power function twotone model testmode
 ALL_CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_cold
 CROSSING_CORNERS := ss_cold_low_rc,ff_hot_high_rc,ff_hot_low_vdd
 CROSSING_BENCHES := tlp ramp leakage replica sparam noise power
 REPLICA_CORNERS := ss_cold ff_cold tt
 
-.PHONY: typical check deps test signoff tables pending crossings replica-300 long-pulse layout layout-png model-sweep test-limits datasheet-plots $(addprefix bench-,$(BENCHES))
+.PHONY: typical check deps test signoff decoder-netlist tables pending crossings replica-300 long-pulse layout layout-png model-sweep test-limits datasheet-plots $(addprefix bench-,$(BENCHES))
 
 # whole input at the typical corner, one bench after another, then one table
-typical: layout
+typical: layout decoder-netlist
 	@for bench in $(BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
@@ -34,7 +34,7 @@ test:
 	python3 -m pytest -q tests
 
 # both configurations whole, on a core layout built from its script
-signoff: layout
+signoff: layout decoder-netlist
 	@status=0; \
 		signoff run $(CORE_CONFIG) || status=1; \
 		signoff run $(CONFIG) || status=1; \
@@ -49,6 +49,13 @@ pending:
 # the drawn pad core, and a picture of it
 layout: deps
 	python3 layout/umbgate_core.py
+
+# the decoder as kit cells, then as SPICE with its pins mapped by name, for the
+# test-mode level; abc needs a short TMPDIR
+decoder-netlist:
+	@mkdir -p build/decoder
+	TMPDIR=/tmp yosys -q -l build/decoder/synth.log -c flow/synth_cells.tcl
+	python3 -m umbgate.cells_to_spice build/decoder/test_decoder.v build/decoder/test_decoder.sp
 
 layout-png: layout
 	$(PYTHON_EXE) layout/plot_core.py
@@ -77,7 +84,7 @@ model-sweep: layout
 	python3 -m umbgate.model_plot build/model_sweep
 
 # production test limits: needs model-sweep and replica-300 first
-test-limits: layout
+test-limits: layout decoder-netlist
 	signoff sim runs/test_limits.toml power leakage testmode continuity --corner $(ALL_CORNERS) -j 5 --out build/test_limits
 	python3 -m umbgate.test_limits --sweep build/model_sweep --runs build/test_limits \
 		--replica build/replica_300 --output doc/test_limits.md
@@ -89,5 +96,5 @@ datasheet-plots: layout
 		echo "signoff sim exit status $$status"
 	python3 -m umbgate.datasheet_plots build/datasheet doc
 
-$(addprefix bench-,$(BENCHES)): bench-%: layout
+$(addprefix bench-,$(BENCHES)): bench-%: layout decoder-netlist
 	signoff sim $(CONFIG) $* --corner $(CORNER)$(if $(JOBS), -j $(JOBS))$(if $(OUT), --out $(OUT))

@@ -11,7 +11,8 @@ REPLICA_RATIO = 20
 REPLICA_LIMIT_PCT = 15.0  # the specification's, at 3 sigma
 IREF_MA = 0.150
 CLAMP_LEAKAGE_LIMIT_UA = 1.0  # the specification's, at ff_hot
-FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\s*$")
+# an echo prints "name = value", a .meas "name  =  value from= ... to= ..."
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s+=\s+(-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)(?:\s+\S+=.*)?$")
 
 
 class LimitError(Exception):
@@ -206,7 +207,7 @@ def main():
         f"{max(f['iclamp_ua'] for f in leakage.values()):.4f} uA | leakage bench, five corners |",
         f"| Rest of the die in LNA-off mode, IREF at 0 | at most {max(rest_of_die_ua, 0.0):.4f} uA | "
         "testmode less leakage bench |",
-        f"| Pad current at 0.9 V, LNA off | at most {pad_worst_na:.3f} nA | testmode bench |",
+        f"| Pad current, pad at 0 V, LNA off | at most {pad_worst_na:.3f} nA | testmode bench |",
         "",
         "## Limits",
         "",
@@ -221,7 +222,7 @@ def main():
         f"LNA current is VDD current less {1000 * sum(auxiliary.values()) / len(auxiliary):.0f} uA |",
         f"| VDD current, LNA off, IREF at 0 | at most {off_supply_limit_ua:.3f} uA | "
         "the specification's 1 uA clamp leakage plus the rest of the die |",
-        f"| Pad current at 0.9 V, LNA off, IREF at 0 | at most 100 nA | "
+        f"| Pad current, pad at 0 V, LNA off, IREF at 0 | -100 to 100 nA | "
         f"screening choice, {100 / max(pad_worst_na, 1e-3):.0f} times the worst corner |",
         f"| Pad voltage at +100 uA, unpowered (Dp) | {dp_low:.3f} to {dp_high:.3f} V | "
         "continuity bench, five corners, widened by 0.1 V |",
