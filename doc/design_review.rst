@@ -128,10 +128,14 @@ specification would be missed, and *minor* where a figure reads a little off.
        so a bit is lost or doubled and the key never matches. A good die is
        then rejected.
      - serious
-     - The tester supplies CLK and changes TDI on its falling edge, which the
-       decoder's port table and the test procedure must state, with TDI's
-       input delay constrained to match.
-     - Not built yet. The rule is listed with the decoder in signoff/pending.
+     - The tester supplies CLK and changes TDI on its falling edge, as the
+       port tables of doc/decoder.md and doc/datasheet.md and the test
+       procedure state. flow/test_decoder.sdc sets TDI's and RST_N's input
+       delay to 1 to 5 ns after CLK falls.
+     - The decoder bench drives TDI on the falling edge, the flow row
+       logic_setup times TDI's half-cycle path (10.27 ns of slack), and the
+       testmode bench shifts every word that way through the
+       transistor-level decoder at every corner.
    * - D2
      - The pad metal (about 35 fF) is in no block, so once the core is drawn
        the extracted NF and S11 runs would miss it and S11 could read about
@@ -177,9 +181,12 @@ specification would be missed, and *minor* where a figure reads a little off.
      - A die whose LNA does not turn off still draws 3 mA, which buries the
        leakage screen.
      - serious
-     - Comes with the test-mode level: a bench in LNA-off mode reading the
-       supply and pad currents at every corner.
-     - Not built yet. Listed in signoff/pending with the test-mode level.
+     - The testmode bench enters LNA-off mode through the decoder and reads
+       the supply current with IREF on (mirror and VCAS branches only) and
+       with IREF at 0, and the pad current with the pad held at 0 V.
+     - Rows testmode_lna_off (at most 500 uA), testmode_off_leakage (at most
+       1 uA) and testmode_pad_leakage (within 100 nA) at every corner, and the
+       LNA-off steps of doc/test_procedure.md.
    * - F5
      - benches/mode_pins.sp included the kit's cells by an absolute path.
      - minor
@@ -188,8 +195,10 @@ specification would be missed, and *minor* where a figure reads a little off.
    * - F6
      - TEST, IREF, CLK, RST_N and TDI are unprotected if bonded out.
      - minor
-     - Comes with the datasheet, which states that they are internal pins.
-     - None beyond the datasheet, which is not written yet.
+     - doc/datasheet.md and doc/test_procedure.md state that they are
+       internal pins, to reach a package pin only through the
+       microcontroller's own protected pads.
+     - None beyond the datasheet, as planned.
    * - F7
      - The trigger released the clamp 143 ns into a +0.5 A pulse at ff_cold,
        23 ns after the flat top.
@@ -214,8 +223,12 @@ specification would be missed, and *minor* where a figure reads a little off.
    * - G2
      - Yosys's SPICE output connects the kit's cells by the wrong pin order.
      - serious
-     - Comes with the test-mode level: a converter that maps pins by name.
-     - Not built yet. Listed in signoff/pending with the test-mode level.
+     - umbgate/cells_to_spice.py maps each pin of the synthesised netlist by
+       name from the kit's .subckt lines and adds the supplies. It refuses an
+       unknown cell or pin and any assign statement.
+     - tests/test_cells_to_spice.py clocks one dfrtp_1 through the converter
+       in ngspice against its truth table, and the testmode bench runs the
+       whole converted decoder at every corner.
    * - G3
      - The model's noise parameters have no source in the kit.
      - serious
@@ -232,9 +245,11 @@ specification would be missed, and *minor* where a figure reads a little off.
    * - G4
      - With IREF flowing the mirror branches bury the clamp's leakage.
      - serious
-     - The leakage bench drives the whole core with IREF at 0. The test
-       procedure side comes with the test-mode level.
-     - The clamp_leakage row on the extracted core at every corner.
+     - The leakage bench drives the whole core with IREF at 0, and the
+       testmode bench and the test procedure read the LNA-off supply current
+       with IREF at 0.
+     - The clamp_leakage row on the extracted core at every corner, and the
+       row testmode_off_leakage through the decoder.
    * - G5
      - Each straight res_high_po segment adds its own end resistance, so a
        meander reads about 10 % high.

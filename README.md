@@ -5,8 +5,11 @@ microcontroller on SKY130 (sky130A, sky130_fd_pr devices). It holds the RF
 pad, its ESD protection, an inductively degenerated cascode LNA, the LNA's
 bias mirror with a 1:20 replica of the input device, and a test mux, designed
 as one block because the pad capacitance costs more noise figure than the
-amplifier does. A tester with no RF instrument screens each die through the
-replica current on TEST and the pad leakage with the LNA off.
+amplifier does. A test-mode decoder, entered by a keyed word on a serial pin,
+selects the replica current to TEST or the LNA off with the pad free, so a
+tester with no RF instrument screens each die through the supply current, the
+replica current and the leakage with the LNA off. The datasheet is
+doc/datasheet.md and the production test procedure doc/test_procedure.md.
 
 The protection is an externally triggered clamp: an RC detector, a hold timer
 and a chain of inverters decide when a wide nfet_01v8 rail clamp conducts. A
@@ -35,24 +38,18 @@ mux stay schematic in the level above.
                      |
              50 ohm source, 35 fF pad metal          C1, C2 divider from DRAIN -- RFOUT (50 ohm)
 
-   IREF, VCAS, BIASSW, MRG, CASG <-> test_mux <-- REPLICA_EN, LNA_OFF (decoder not built yet)
+   IREF, VCAS, BIASSW, MRG, CASG <-> test_mux <-- REPLICA_EN, LNA_OFF <-- test_decoder <-- CLK, RST_N, TDI
 ```
 
 ## Results
 
-The figures below come from the whole sign-off run in a fresh clone of
-revision 8d71d7b with an empty HOME (`.ci/run`, which runs `make check`),
-with the core extracted from its layout (capacitance only, Magic) and the
-coils, the DC block, the divider and the test mux on the schematic. Later
-revisions change documents, the wording of a planted fault's header, the time
-limit of the long-pulse run outside CI, and the replica pin's source in
-benches/mode_pins.sp, now a plain DC level. The clean-clone run of b87690d
-after that last change read the same table but for the replica row's lower
-bound at ss_cold (-10.628 against -10.629 %) and took 339 s. signoff prints these rows
-as "met on the schematic" because those cells are not drawn. A row's worst
-figure is over the five corners (tt, ss_cold, ss_hot, ff_hot, ff_cold) unless
-the row names fewer. The run took 355 s on 8 cores: 33 s of unit tests and
-321 s for both sign-off configurations.
+The figures below come from the whole sign-off run in a fresh clone with an
+empty HOME (`.ci/run`, which runs `make check`) of revision REVISION, with the
+core extracted from its layout (capacitance only, Magic) and the coils, the
+DC block, the divider and the test mux on the schematic. signoff prints these
+rows as "met on the schematic" because those cells are not drawn. A row's
+worst figure is over the five corners (tt, ss_cold, ss_hot, ff_hot, ff_cold)
+unless the row names fewer. RUNTIME
 
 | Row | Limit | Worst | Corner | Status | Source |
 |---|---|---|---|---|---|
@@ -71,18 +68,32 @@ the row names fewer. The run took 355 s on 8 cores: 33 s of unit tests and
 | false_trigger | at most 0.3 V | 0.074 V | ss_hot | met | extracted |
 | clamp_leakage | at most 1 uA | 0.28 uA | ff_hot | met | extracted |
 | replica | within +/-15 % | 11.53 % | ss_cold, 3 sigma of 30 samples | met | extracted |
-| model_nf | within +/-0.5 dB | none | | pending, model not built | model |
-| logic_bench, logic_reset | at most 0 | none | | pending, decoder not built | |
-| logic_setup, logic_hold, logic_route | | none | | pending, decoder not built | |
-| pad_capacitance (own row) | at most 250 fF | 404 fF | ss_hot | missed, listed in signoff/pending | extracted |
+| model_nf | within +/-0.5 dB | 0.0064 dB | ss_hot | met | model against extracted |
+| logic_bench | at most 0 | 0 failures | tt only | met | Icarus, RTL |
+| logic_reset | at most 0 | 0 unknown | tt only | met | Icarus, RTL |
+| logic_setup | at least 0 ns | 10.27 ns | slow and fast libraries | met | routed decoder |
+| logic_hold | at least 0 ns | 0.109 ns | slow and fast libraries | met | routed decoder |
+| logic_route | at most 0 | 0 | | met | routed decoder |
+| model_noise (own) | at most 5.0 dB | 3.07 dB | ss_hot | met | model |
+| model_s21 (own) | at least 11 dB | 11.34 dB | ss_hot | met | model |
+| model_s11 (own) | at most -7 dB | -11.01 dB | ff_hot | met | model |
+| testmode_modes (own) | at most 0 | 0 | every corner | met | extracted, decoder as transistors |
+| testmode_replica (own) | within +/-15 % | TESTMODE_REPLICA | | met | extracted, decoder as transistors |
+| testmode_lna_off (own) | at most 500 uA | TESTMODE_OFF | | met | extracted, decoder as transistors |
+| testmode_off_leakage (own) | at most 1 uA | TESTMODE_LEAK | ff_hot | met | extracted, decoder as transistors |
+| testmode_pad_leakage (own) | within +/-100 nA | TESTMODE_PAD | | met | extracted, decoder as transistors |
+| testmode_lna_back (own) | 2.7 to 3.3 mA | TESTMODE_BACK | | met | extracted, decoder as transistors |
+| pad_capacitance (own) | at most 250 fF | 404 fF | ss_hot | missed, listed in signoff/pending | extracted |
 | false_trigger, core alone (umbgate_core) | at most 0.3 V | 0.074 V | ss_hot | met | extracted |
 
-The planted fault of signoff/umbgate.toml (Mrc's gate on VDD, in the
-schematic and the layout) failed the replica row, and
-signoff/umbgate_core.toml passed whole (`SIGNOFF PASS`): zero errors in
-KLayout's and Magic's DRC, LVS matched (114 devices, 14 ports, as the LVS
-report counts them), its ramp row at five corners, and the layout fault
-caught by LVS. The core is 29,425 um2 (223.6 by 131.6 um).
+Three planted faults in signoff/umbgate.toml are caught: Mrc's gate on VDD
+(schematic and layout) by the replica row, the cascode bypass plates drawn
+3 by 3 um by the model's S21 row, and a decoder whose count of new bits is not
+restarted by a match by the decoder bench. signoff/umbgate_core.toml passed
+whole (`SIGNOFF PASS`): zero errors in KLayout's and Magic's DRC, LVS matched
+(114 devices, 14 ports, as the LVS report counts them), its ramp row at five
+corners, and the layout fault caught by LVS. The core is 29,425 um2 (223.6 by
+131.6 um).
 
 ![Core layout](doc/umbgate_core_layout.png)
 
@@ -90,50 +101,38 @@ The pad capacitance misses the project's own 250 fF budget. The diodes are
 sized by contact count for the pulse rows, and their li and tie contacts
 beside every stripe cost about 180 fF of wiring (three attempts in
 doc/failures/pad_capacitance_extracted.md). NF and S11 are met with it, but
-S21 at ss_hot has only 0.4 dB of margin on the extracted core, against 1.9 dB
-on the schematic.
+S21 at ss_hot has only 0.4 dB of margin on the extracted core. That margin is
+smaller than the replica's 3 sigma, so the replica alone cannot prove the LNA
+bias in production. The test procedure screens the bias with the supply
+current instead (finding P1 in doc/design_review.rst).
 
-The replica row's 30 samples in the same run read, as mean +/- 3 sigma:
+The model (umbgate/model.py, doc/model.md) takes every parameter from block
+runs at the corner being judged: M1 and M2 fitted from AC and .noise runs at
+several terminations, the diodes at their operating bias, the MIMs, and the
+extracted wiring. Its NF is within 0.007 dB of the transistor .noise at every
+corner. The decoder (rtl/test_decoder.sv, doc/decoder.md) passes 55,613
+checks of its self-checking bench and goes through the stock sky130hd flow
+with no route violation. In the test-mode level (circuits/umbgate.sp) the
+synthesised decoder runs as kit cells in transistors with the extracted core,
+entered word by word through 50 ohm drivers at every corner.
 
-| Corner | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma |
-|---|---|---|---|---|
-| tt | +0.47 % | 3.18 % | -9.06 % | +10.01 % |
-| ss_cold | +0.94 % | 3.53 % | -9.64 % | +11.53 % |
-| ss_hot | +0.68 % | 2.88 % | -7.96 % | +9.31 % |
-| ff_hot | +0.04 % | 2.99 % | -8.94 % | +9.02 % |
-| ff_cold | +0.26 % | 3.63 % | -10.63 % | +11.15 % |
+Runs outside CI, recorded in doc/: `make replica-300` read 10.2 % (tt),
+11.8 % (ss_cold) and 11.4 % (ff_cold) from 300 samples on the extracted core
+(doc/bias_design.md); `make long-pulse` held the clamp on for at least
+447 ns under a 1 us pulse of +0.5 A at every corner (doc/esd_sizing.md);
+`make crossings` met every row of the specification at the crossing corners
+(doc/crossings.md); `make model-sweep` set the bias window at 2.75 to
+4.94 mA (doc/model.md); and `make test-limits` wrote doc/test_limits.md.
 
-`make replica-300` on the extracted core read 10.2 % (tt), 11.8 % (ss_cold)
-and 11.4 % (ff_cold) from 300 samples (doc/bias_design.md).
-
-The review figures printed beside the rows, from the same run:
-
-| Figure | tt | Range over corners |
-|---|---|---|
-| LNA current (sparam) | 2.97 mA | 2.96 to 2.99 mA |
-| S22 at 2.44 GHz | -15.2 dB | -15.2 to -6.3 dB |
-| Trigger time constant (ramp) | 0.434 us | 0.327 to 0.560 us |
-| VDD at the clamp gate's ramp peak | 0.63 V | 0.47 to 0.84 V |
-| Diode drop at +0.5 A, Rdp included (tlp) | 1.74 V | 1.62 to 1.87 V |
-| Clamp drop at +0.5 A (tlp) | 1.16 V | 1.05 to 1.23 V |
-
-The trigger time constant at ss_hot (0.560 us) is just above the plan's
-0.55 us, and the ramp row still holds there with 0.074 V. The clamp stays on
-at least 447 ns under a 1 us pulse of +0.5 A at every corner (`make
-long-pulse` on the extracted core, doc/esd_sizing.md).
-
-Open items are listed in signoff/pending, which CI prints. They are the pad
-capacitance row, the model and its row, the test-mode decoder with its bench
-and flow rows, the level with the decoder, the planted faults that come with
-those parts, the production test procedure and the datasheet. The crossing
-runs (doc/crossings.md) were repeated on the extracted core, and every row of
-the specification holds there.
+Open items are listed in signoff/pending, which CI prints. Only the project's
+own pad capacitance row remains there.
 
 ## Running it
 
 The project needs these tools on the PATH: `signoff`, the sign-off command,
-which judges every row, ngspice 45, Magic, Netgen and KLayout, with the
-SKY130 PDK under `$PDK_ROOT` (sky130A). The Python packages are listed in
+which judges every row, ngspice 45, Magic, Netgen, KLayout, Icarus Verilog
+(iverilog, vvp), Yosys with read_slang, OpenROAD and OpenROAD-flow-scripts
+under `$FLOW_HOME`, with the SKY130 PDK under `$PDK_ROOT` (sky130A). The Python packages are listed in
 requirements.txt (numpy, scipy, scikit-rf, matplotlib, pytest, gdstk), and
 both commands below install them first. Only a `signoff run` whose last line
 is `SIGNOFF PASS` is signed off. While rows stand in signoff/pending its last
@@ -143,8 +142,9 @@ The whole input at typical, with one table of every row at tt:
 
     make typical
 
-The tests, which are what CI runs (unit tests of the measurements, the core
-layout from its script, then both configurations whole at every corner):
+The tests, which are what CI runs (unit tests of the measurements, the model
+and the converter, the core layout from its script and the decoder netlist,
+then both configurations whole at every corner):
 
     make check
 
@@ -153,20 +153,29 @@ writes build/gds/umbgate_core.gds and prints its series resistances, and
 `make tables` writes the gm/ID tables in tables/. `.ci/run` installs what it
 uses, runs `make check` and prints signoff/pending.
 
+`make decoder-netlist` synthesises the decoder into kit cells and converts
+it to SPICE in build/decoder/. `python3 rtl/tb/run_bench.py` and
+`python3 flow/run_flow.py` run the decoder bench and its flow by hand.
+
 Runs outside CI, recorded in doc/: `make crossings` (doc/crossings.md),
 `make replica-300` (doc/bias_design.md), `make long-pulse`
-(doc/esd_sizing.md) and `make layout-png` (doc/umbgate_core_layout.png).
+(doc/esd_sizing.md), `make layout-png` (doc/umbgate_core_layout.png),
+`make model-sweep` (doc/model.md and its plots), `make test-limits`
+(doc/test_limits.md, after the two before it) and `make datasheet-plots`
+(the datasheet's curves).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one SPICE subcircuit a block, and umbgate_analog, the level above |
+| circuits/ | one SPICE subcircuit a block, umbgate_analog, the level above, and umbgate, the level with the decoder |
+| rtl/ | the test-mode decoder and its self-checking bench |
+| flow/ | the decoder's stock OpenROAD flow, its timing script, and the Yosys script for the SPICE level |
 | benches/ | ngspice decks, one a figure group |
-| umbgate/ | measurements the benches call after ngspice, and the gm/ID script |
+| umbgate/ | measurements the benches call after ngspice, the model and its bench, the cell converter, the gm/ID script, the test-limit and plot scripts |
 | tables/ | gm/ID tables written by `make tables` |
 | signoff/ | the two configurations (umbgate, kind models, and umbgate_core, kind analog), the locked limits and the pending list |
 | layout/ | the gdstk script of the core and the script of its picture |
-| runs/ | configurations for runs outside CI: crossing corners and the long pulse |
+| runs/ | configurations for runs outside CI: crossing corners, the long pulse, the model sweep and the test limits |
 | tests/ | unit tests, their decks in tests/cases, planted faults in tests/faults |
 | doc/ | design notes, the design review and one note for each design failure |

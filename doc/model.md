@@ -83,10 +83,10 @@ review figures.
 ## Results
 
 The model bench ran at the five corners on the extracted core with
-`signoff sim build/model/model.toml model --corner tt,ss_cold,ss_hot,ff_hot,ff_cold -j 3`,
-where build/model/model.toml includes signoff/umbgate.toml and adds the model
-bench. The "spice" columns come from the whole-input transistor run in the
-same command, which is the noise bench's circuit with the mode pins as DC
+`signoff sim signoff/umbgate.toml model --corner tt,ss_cold,ss_hot,ff_hot,ff_cold -j 3`,
+and a whole `signoff run signoff/umbgate.toml` read the same nf_error_db at
+every corner. The "spice" columns come from the whole-input transistor run in
+the same command, which is the noise bench's circuit with the mode pins as DC
 sources at 0 V. Its NF equals the noise bench's figures from the last whole
 sign-off at every corner to the fourth decimal.
 
@@ -171,9 +171,8 @@ project, with the model bench at the five corners:
 | ff_hot | 8.82 dB | 9.64 dB | 3.25 dB | 3.41 dB |
 | ff_cold | 10.11 dB | 10.78 dB | 2.02 dB | 2.14 dB |
 
-A row holding the model's S21 to at least 11 dB fails at all five corners.
-`signoff run` of a scratch configuration with that row and the fault
-(`--only faults`) reported it caught by that row.
+The own row model_s21 (at least 11 dB) fails at all five corners, and the
+whole `signoff run signoff/umbgate.toml` reports the fault caught by it.
 
 ## Tests
 
@@ -191,6 +190,4 @@ alone miss it by 2.7 %.
 
 ## Not run
 
-The new rows and the fault were not run inside signoff/umbgate.toml, and
-`make check` was not run with them. The crossing corners and mismatch samples
-were not run through the model.
+The crossing corners and mismatch samples were not run through the model.

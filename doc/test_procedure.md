@@ -68,8 +68,8 @@ is read as several bits, so a slow TDI never matches.
    VSS and no reference current, only the clamp, the trigger, the decoder and
    the switches leak, so a leaking clamp or a damaged gate oxide shows. A die
    whose LNA does not turn off draws about 3 mA here and fails at once. Then
-   force the pad to 0.9 V and read the pad current, which is the two diodes'
-   reverse leakage, since the pad is DC-free behind Cdc.
+   hold the pad at 0 V and read the pad current, which is Dp's reverse
+   leakage at the full supply, since the pad is DC-free behind Cdc.
 6. **Back to normal.** Set IREF to 150 uA, send the key with mode 00, wait
    10 us and read the VDD current again against the step 3 window. This
    proves the mode returns and the LNA bias recovers.
@@ -81,7 +81,11 @@ bench (benches/continuity.sp) runs step 1.
 ## Limits
 
 The limits are in doc/test_limits.md, written by `make test-limits` after
-`make model-sweep` and `make replica-300`:
+`make model-sweep` and `make replica-300`. In the committed table the
+testmode figures came from a `signoff sim` run of benches/testmode.sp at the
+five corners made while the bench was built, linked into build/test_limits,
+and the other benches from `signoff sim runs/test_limits.toml` at the five
+corners.
 
 - The bias window comes from the model sweep (doc/model.md): the LNA currents
   at which the model's NF is at most 5 dB and its S21 at least 11 dB at every
@@ -106,8 +110,12 @@ At nominal bias the replica current is about 148.5 uA, while the lower edge
 of the replica window is near 154 uA (doc/test_limits.md). The S21 margin at
 ss_hot is 0.4 dB, which the model puts at about 8 % of bias, and the replica's
 3 sigma is about 11 %. A window that proves the bias from the replica alone
-therefore lies above most good dies, and doc/test_limits.md counts how many
-of the 900 mismatch samples pass it.
+therefore lies above most good dies. Of the 900 mismatch samples of the
+300-sample runs, 891 have their LNA current inside the bias window, but only
+260 pass that replica window (none of them with the LNA current outside the
+window), while all 900 are within 15 % of their own LNA current over 20. The
+9 samples below the window are dies whose S21 at ss_hot would fall under
+11 dB, a yield loss of about 1 % that the supply-current screen rejects.
 
 The normal-mode supply current measures the LNA current to within the
 auxiliary branches, whose spread over the corners is about 10 uA, so step 3

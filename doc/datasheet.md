@@ -1,0 +1,195 @@
+# umbgate datasheet
+
+umbgate is the 2.4 GHz receive input of a Bluetooth Low Energy
+microcontroller on SKY130 (sky130A). It holds the RF pad with its ESD
+protection, an inductively degenerated cascode LNA biased at 3 mA, the bias
+mirror with a 1:20 replica of the input device, a test mux and a test-mode
+decoder. The protection and the LNA are sized together, because the pad
+capacitance costs more noise figure than the amplifier does. A tester with no
+RF instrument screens each die through the supply current, the replica
+current on TEST and the leakage with the LNA off (doc/test_procedure.md).
+
+## Block diagram
+
+```
+   VDD ──┬──────────────┬────────────────────────────────────── Ld 3 nH (Q 8) ─┐
+         │  rail_trigger ─► rail_clamp, supply_decap (VDD to VSS)              │
+        Dp                                                                    M2 ◄─ VCAS or VSS
+         │                                                                     │
+  PAD ───┼── Lg 8 nH (Q 15) ── Cdc ── Rgate ── M1 gate ◄── Rb ◄── bias switch  │── C1, C2 ── RFOUT
+         │                               M1 source ── Ls 0.5 nH (Q 15) ── VSS  │
+        Dn                                                                    M1
+         │
+   VSS ──┘        IREF ──► bias_mirror: Md, Mdc, VCAS, replica Mr, Mrc ──► TEST
+
+   CLK, RST_N, TDI ──► test_decoder ──► REPLICA_EN, LNA_OFF ──► test_mux
+```
+
+The diodes, trigger, clamp, decap, M1, M2 and the mirror are one drawn core
+(doc/umbgate_core_layout.png, 223.6 by 131.6 um). The coils, the DC block,
+the divider, the test mux and the decoder are outside it.
+
+![Core layout](umbgate_core_layout.png)
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| PAD | inout | RF input, 50 ohm source. DC-free: only the protection diodes touch it |
+| RFOUT | output | RF output into 50 ohm, DC blocked |
+| VDD | supply | 1.62 to 1.98 V, 1.8 V nominal |
+| VSS | supply | ground and substrate |
+| IREF | input | 150 uA reference current sunk into the mirror |
+| TEST | inout | replica current out in replica mode, with the pin held at 0.9 V |
+| CLK | input | test clock, 32 MHz, supplied by the tester |
+| RST_N | input | active-low reset of the decoder |
+| TDI | input | serial test word, changed on CLK's falling edge |
+
+TEST, IREF, CLK, RST_N and TDI have no ESD protection. They are internal pins
+of the microcontroller and must reach a package pin only through the
+microcontroller's own protected pads and logic. Only PAD is protected.
+
+## Operating modes
+
+| Mode | Entered by | LNA | TEST | PAD |
+|---|---|---|---|---|
+| normal | reset, or a word with mode 00 or 11 | on, 3 mA | leakage only | RF input |
+| replica | a word with mode 01 | on, 3 mA | 150 uA at 0.9 V | RF input |
+| LNA off | a word with mode 10 | off: bias switch open, M1 and M2 gates at VSS | leakage only | free for a forced leakage reading |
+
+## Test-mode protocol
+
+The decoder samples TDI on each rising edge of CLK through a two-flop
+synchroniser into an 18-bit shift register. A word is the key 0xA5C3, most
+significant bit first, followed by the two mode bits. The tester supplies
+CLK, changes TDI on its falling edge, and leaves two idle cycles after RST_N
+rises. The mode takes effect at the third rising edge after the last mode
+bit, and holds until the next word or a reset. A match counts only once 18
+new bits have entered since reset or since the last match. REPLICA_EN and
+LNA_OFF are registered and never high together. RST_N clears every flop at
+once and is released through two flops. The protocol, the bench and the flow
+are described in doc/decoder.md.
+
+## Electrical characteristics
+
+Conditions: the five corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C),
+ss_hot (1.62 V, 85 C), ff_hot (1.98 V, 85 C) and ff_cold (1.98 V, -40 C),
+with resistors and capacitors high at ss and low at ff; IREF 150 uA; 50 ohm
+source and load. Minimum and maximum are over the five corners and typical is
+tt. Every figure below is simulated, none is measured.
+
+Source "extracted" means the drawn core extracted by Magic (capacitance only)
+with the coils, DC block, divider and test mux on the schematic; "model" means
+umbgate/model.py with its parameters from that corner's block runs. The RF,
+pulse, ramp, leakage, replica, model and decoder figures come from the
+whole `signoff run signoff/umbgate.toml` of the clean-clone CI run named in
+the README. The plots come from `make datasheet-plots` and `make model-sweep`
+on the same circuits, and the test-mode and continuity figures from the runs
+named in their section.
+
+### RF, normal mode
+
+| Parameter | Min | Typ | Max | Unit | Specification | Source |
+|---|---|---|---|---|---|---|
+| Noise figure at 2.44 GHz, at the pad | 1.82 | 2.46 | 3.06 | dB | at most 5.0 | extracted |
+| S21 at 2.44 GHz | 11.40 | 13.20 | 14.05 | dB | at least 11 | extracted |
+| Worst S11, 2.40 to 2.48 GHz | -12.73 | -11.73 | -10.78 | dB | at most -7 (stretch -10) | extracted |
+| S22 at 2.44 GHz | -15.2 | -15.2 | -6.3 | dB | | extracted |
+| Least Rollett K, 0.1 to 30 GHz | 3.38 | 4.20 | 5.05 | | at least 1 | extracted |
+| Greatest abs(delta), 0.1 to 30 GHz | 0.9939 | 0.9942 | 0.9943 | | at most 1 | extracted |
+| IIP3, two tones near 2.44 GHz | | -1.04 | | dBm | stretch, at least -10, tt only | extracted |
+| Transient gain, powered up from zero | 11.35 | 13.16 | 14.01 | dB | at least 11 | extracted |
+| LNA current | 2.955 | 2.974 | 2.992 | mA | 3 mA | extracted |
+| Supply power at 1.8 V | | 5.77 | | mW | at most 12, tt only | extracted |
+| Pad capacitance besides the gate path | 340 | 373 | 404 | fF | own budget 250, missed | extracted |
+
+### Protection
+
+| Parameter | Min | Typ | Max | Unit | Specification | Source |
+|---|---|---|---|---|---|---|
+| Peak pad voltage, +0.5 A, 100 ns, unpowered | 2.95 | 3.11 | 3.28 | V | at most 3.6 | extracted |
+| Peak pad voltage, -0.5 A, 100 ns, unpowered (magnitude) | 2.98 | 3.05 | 3.11 | V | at most 3.6 | extracted |
+| Clamp gate during a 10 us ramp to 1.98 V | 0.009 | 0.017 | 0.074 | V | at most 0.3 | extracted |
+| Trigger time constant | 0.327 | 0.434 | 0.560 | us | | extracted |
+| Clamp and trigger leakage, IREF at 0 | 0.0012 | 0.0048 | 0.280 | uA | at most 1 | extracted |
+| Clamp on-time under a 1 us pulse of +0.5 A | 446.8 | | | ns | own, at least 240 | extracted, `make long-pulse` |
+
+### Replica and model
+
+| Parameter | Min | Typ | Max | Unit | Specification | Source |
+|---|---|---|---|---|---|---|
+| Replica error, mean - 3 sigma and mean + 3 sigma, 30 samples | -10.63 | -9.06 to +10.01 | +11.53 | % | within 15 | extracted |
+| Replica error, 300 samples at tt, ss_cold, ff_cold | -9.73 | -8.26 to +10.24 | +11.81 | % | | extracted, `make replica-300` |
+| Model NF minus transistor NF at 2.44 GHz | 0.0025 | 0.0043 | 0.0064 | dB | within 0.5 | model |
+| Model NF at 2.44 GHz | 1.82 | 2.47 | 3.07 | dB | own, at most 5.0 | model |
+| Model S21 at 2.44 GHz | 11.34 | 13.14 | 13.99 | dB | own, at least 11 | model |
+| Model worst S11, 2.40 to 2.48 GHz | -12.77 | -11.89 | -11.01 | dB | own, at most -7 | model |
+
+### Test-mode level
+
+The testmode bench (benches/testmode.sp) drives CLK, RST_N and TDI through
+50 ohm with 1 ns edges into the level umbgate, where the synthesised decoder
+runs as kit cells in transistors with the extracted core. It resets the
+decoder, then loads the replica, LNA-off and normal words in turn. Figures
+from `signoff sim` of the bench at the five corners (extracted core, decoder
+as transistors, no mismatch):
+
+| Parameter | Min | Typ | Max | Unit | Own row |
+|---|---|---|---|---|---|
+| Mode errors over the sequence | 0 | 0 | 0 | | at most 0 |
+| TEST current at 0.9 V, replica mode | 150.10 | 150.26 | 150.43 | uA | |
+| Replica error through the decoder, no mismatch | +0.58 | +1.04 | +1.61 | % | within 15 |
+| VDD current, LNA off, IREF on | 222.4 | 228.7 | 233.9 | uA | at most 500 |
+| VDD current, LNA off, IREF at 0 | 0.023 | 0.030 | 0.367 | uA | at most 1 |
+| Pad current, pad at 0 V, LNA off, IREF at 0 | -0.374 | -0.005 | +0.354 | nA | within 100 |
+| LNA current after the normal word | 2.944 | 2.974 | 2.991 | mA | 2.7 to 3.3 |
+| Pad voltage at +100 uA, unpowered (Dp) | 0.517 | 0.701 | 0.900 | V | |
+| Pad voltage at -100 uA, unpowered (Dn), magnitude | 0.527 | 0.661 | 0.780 | V | |
+
+The pad voltages come from the continuity bench (benches/continuity.sp, run
+by `make test-limits`). The production limits derived from these figures and
+the model are in doc/test_limits.md.
+
+### Test-mode decoder
+
+| Parameter | Value | Limit | Source |
+|---|---|---|---|
+| Failed checks of the self-checking bench | 0 of 55,613 | 0 | Icarus, RTL |
+| Outputs unknown after reset | 0 | 0 | Icarus, RTL |
+| Worst setup slack, slow and fast libraries, 5 % derate | 10.27 ns | at least 0 | routed, OpenSTA |
+| Worst hold slack, slow and fast libraries, 5 % derate | 0.109 ns | at least 0 | routed, OpenSTA |
+| Detailed-route violations | 0 | 0 | routed |
+| Cell area | 1,554 um2 | | routed |
+
+## Curves
+
+S21 (solid) and S11 (dashed) around the band, and the least K to 30 GHz, at
+the five corners (extracted):
+
+![S-parameters](datasheet_sparam.png)
+
+![Stability](datasheet_stability.png)
+
+Noise figure at the pad over the band (extracted):
+
+![Noise figure](datasheet_noise.png)
+
+Pad voltage under the +0.5 A and -0.5 A pulses, unpowered (extracted):
+
+![Pulses](datasheet_pulses.png)
+
+Gain, NF and worst S11 against the LNA current and against the pad
+capacitance, from the model:
+
+![Model against bias](model_bias.png)
+
+![Model against pad capacitance](model_pad.png)
+
+## Stretch rows and open items
+
+The stretch rows are met: worst S11 -10.78 dB against -10 dB, and IIP3
+-1.04 dBm against -10 dBm at tt. The project's own pad capacitance budget of
+250 fF is missed at every corner (340 to 404 fF), because the diodes' wiring
+for their contact count costs about 180 fF. NF and S11 hold with it, but S21
+at ss_hot has only 0.4 dB of margin, which leaves the replica alone unable to
+prove the bias in production (doc/test_procedure.md).
