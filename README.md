@@ -44,12 +44,17 @@ mux stay schematic in the level above.
 ## Results
 
 The figures below come from the whole sign-off run in a fresh clone with an
-empty HOME (`.ci/run`, which runs `make check`) of revision REVISION, with the
+empty HOME (`.ci/run`, which runs `make check`) of revision b625f2e (later
+revisions change documents only), with the
 core extracted from its layout (capacitance only, Magic) and the coils, the
 DC block, the divider and the test mux on the schematic. signoff prints these
 rows as "met on the schematic" because those cells are not drawn. A row's
 worst figure is over the five corners (tt, ss_cold, ss_hot, ff_hot, ff_cold)
-unless the row names fewer. RUNTIME
+unless the row names fewer. The run took 1237 s on 8 cores: 41 s of unit
+tests and 1195 s for both sign-off configurations, a little over the plan's
+20 minutes and inside its 30. The umbgate configuration's rows took 860 s, of
+which the testmode bench at ff_cold, the slowest corner of the decoder's
+transient in transistors, took 10.9 minutes (the other corners 4.4 to 5.5).
 
 | Row | Limit | Worst | Corner | Status | Source |
 |---|---|---|---|---|---|
@@ -78,11 +83,11 @@ unless the row names fewer. RUNTIME
 | model_s21 (own) | at least 11 dB | 11.34 dB | ss_hot | met | model |
 | model_s11 (own) | at most -7 dB | -11.01 dB | ff_hot | met | model |
 | testmode_modes (own) | at most 0 | 0 | every corner | met | extracted, decoder as transistors |
-| testmode_replica (own) | within +/-15 % | TESTMODE_REPLICA | | met | extracted, decoder as transistors |
-| testmode_lna_off (own) | at most 500 uA | TESTMODE_OFF | | met | extracted, decoder as transistors |
-| testmode_off_leakage (own) | at most 1 uA | TESTMODE_LEAK | ff_hot | met | extracted, decoder as transistors |
-| testmode_pad_leakage (own) | within +/-100 nA | TESTMODE_PAD | | met | extracted, decoder as transistors |
-| testmode_lna_back (own) | 2.7 to 3.3 mA | TESTMODE_BACK | | met | extracted, decoder as transistors |
+| testmode_replica (own) | within +/-15 % | +1.61 % | ss_cold | met | extracted, decoder as transistors |
+| testmode_lna_off (own) | at most 500 uA | 233.9 uA | ff_hot | met | extracted, decoder as transistors |
+| testmode_off_leakage (own) | at most 1 uA | 0.367 uA | ff_hot | met | extracted, decoder as transistors |
+| testmode_pad_leakage (own) | within +/-100 nA | -0.374 nA | ss_hot | met | extracted, decoder as transistors |
+| testmode_lna_back (own) | 2.7 to 3.3 mA | 2.944 mA | ss_cold | met | extracted, decoder as transistors |
 | pad_capacitance (own) | at most 250 fF | 404 fF | ss_hot | missed, listed in signoff/pending | extracted |
 | false_trigger, core alone (umbgate_core) | at most 0.3 V | 0.074 V | ss_hot | met | extracted |
 

@@ -82,8 +82,9 @@ Source "extracted" means the drawn core extracted by Magic (capacitance only)
 with the coils, DC block, divider and test mux on the schematic; "model" means
 umbgate/model.py with its parameters from that corner's block runs. The RF,
 pulse, ramp, leakage, replica, model and decoder figures come from the
-whole `signoff run signoff/umbgate.toml` of the clean-clone CI run named in
-the README. The plots come from `make datasheet-plots` and `make model-sweep`
+whole `signoff run signoff/umbgate.toml` of the clean-clone CI run of
+revision b625f2e named in the README. The plots come from
+`make datasheet-plots` and `make model-sweep`
 on the same circuits, and the test-mode and continuity figures from the runs
 named in their section.
 
@@ -132,7 +133,8 @@ The testmode bench (benches/testmode.sp) drives CLK, RST_N and TDI through
 runs as kit cells in transistors with the extracted core. It resets the
 decoder, then loads the replica, LNA-off and normal words in turn. Figures
 from `signoff sim` of the bench at the five corners (extracted core, decoder
-as transistors, no mismatch):
+as transistors, no mismatch), and the same figures in the clean-clone CI run
+of revision b625f2e:
 
 | Parameter | Min | Typ | Max | Unit | Own row |
 |---|---|---|---|---|---|
