@@ -158,6 +158,12 @@ writes build/gds/umbgate_core.gds and prints its series resistances, and
 `make tables` writes the gm/ID tables in tables/. `.ci/run` installs what it
 uses, runs `make check` and prints signoff/pending.
 
+One unit test is a listed miss, marked xfail so that it does not fail CI:
+tests/test_testmode_stimulus.py expects TDI to change only on CLK's falling
+edges, but the two words that follow a clock stop set their first bit with
+CLK held low, half a period before the first rising edge. The case beside it
+checks that timing against the rising edges.
+
 `make decoder-netlist` synthesises the decoder into kit cells and converts
 it to SPICE in build/decoder/. `python3 rtl/tb/run_bench.py` and
 `python3 flow/run_flow.py` run the decoder bench and its flow by hand.
