@@ -83,6 +83,13 @@ def pwl(points):
     return ["+ " + " ".join(fields[start:start + 6]) for start in range(0, len(fields), 6)]
 
 
+def send(line, mode):
+    """Clock one word in, then the edges that load it: the edges sampling the word, and the load edge."""
+    sampled = line.clock(word(mode))
+    load = line.clock([0] * (LOAD_EDGES + SPARE_EDGES))[LOAD_EDGES - 1]
+    return sampled, load
+
+
 def build():
     line = Timeline()
     times = {}
@@ -91,10 +98,9 @@ def build():
     line.clock([0] * RESET_EDGES)
     times["t_release"] = line.time - PERIOD / 2
     line.clock([0] * IDLE_BITS)
-    first = line.clock(word(0b01))
+    first, load = send(line, 0b01)
     times["t_check_reset"] = first[0]
     times["t_check_replica_early"] = first[-1] + PERIOD / 2
-    load = line.clock([0] * (LOAD_EDGES + SPARE_EDGES))[LOAD_EDGES - 1]
     times["t_load_replica"] = load
     times["t_replica_from"] = load + REPLICA_SETTLE
     times["t_replica_to"] = load + REPLICA_SETTLE + WINDOW
@@ -102,9 +108,8 @@ def build():
     line.pause(times["t_replica_to"] + GAP)
 
     # LNA-OFF WORD
-    sampled = line.clock(word(0b10))
+    sampled, load = send(line, 0b10)
     times["t_check_off_early"] = sampled[-1] + PERIOD / 2
-    load = line.clock([0] * (LOAD_EDGES + SPARE_EDGES))[LOAD_EDGES - 1]
     times["t_load_off"] = load
     times["t_bias_off_from"] = load + BIAS_OFF_SETTLE
     times["t_bias_off_to"] = load + BIAS_OFF_SETTLE + WINDOW
@@ -117,9 +122,8 @@ def build():
     # NORMAL WORD
     # The reference returns while the word shifts in, with the LNA still off.
     times["t_iref_on"] = line.time - PERIOD / 2
-    sampled = line.clock(word(0b00))
+    sampled, load = send(line, 0b00)
     times["t_check_normal_early"] = sampled[-1] + PERIOD / 2
-    load = line.clock([0] * (LOAD_EDGES + SPARE_EDGES))[LOAD_EDGES - 1]
     times["t_load_normal"] = load
     times["t_normal_from"] = load + NORMAL_SETTLE
     times["t_normal_to"] = load + NORMAL_SETTLE + WINDOW
