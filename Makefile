@@ -76,7 +76,7 @@ replica-300:
 
 # the clamp's on-time under a 1 us pulse at every corner
 long-pulse:
-	signoff sim runs/long_pulse.toml tlp_long --corner tt,ss_cold,ss_hot,ff_hot,ff_cold -j 5 --out build/long_pulse
+	signoff sim runs/long_pulse.toml tlp_long --corner $(ALL_CORNERS) -j 5 --out build/long_pulse
 
 # the model against LNA current and pad capacitance at every corner, and its figures in doc/
 model-sweep: layout
