@@ -3,10 +3,11 @@ umbgate transmission-line pulse, unpowered, pad to ground
 .option num_threads=1 vntol=1e-4 reltol=3e-3 abstol=1e-7
 
 * PULSE SOURCE
-* 50 ohm line, 10 ns rise, 100 ns flat. The open-circuit level gives 0.5 A
-* at 3.0 V on the pad (positive) and at 1.5 V below ground (negative); the
-* current actually delivered is printed beside the peaks.
-.param tlp_open_v=28
+* 50 ohm line, 10 ns rise, 100 ns flat. The open-circuit level of 28.8 V
+* drives at least 0.5 A into any pad below 3.8 V in either polarity, so every
+* pad that meets the 3.6 V rows carries a true 0.5 A or a little more. The
+* current delivered on the flat top is printed and held by its own rows.
+.param tlp_open_v=28.8
 Vtlp tlp_src 0 PWL(0 0 10n 0 20n {tlp_open_v} 120n {tlp_open_v} 130n 0)
 Rtlp tlp_src pad 50
 
@@ -46,7 +47,7 @@ wrdata tlp_positive.dat v(pad) v(vdd)
 
 * NEGATIVE PULSE
 * A fresh run, so the die starts unpowered again.
-alterparam tlp_open_v=-26.5
+alterparam tlp_open_v=-28.8
 reset
 tran 0.05n 125n 0 0.2n
 let flat = (time ge 90n) * (time le 110n)

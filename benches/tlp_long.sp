@@ -5,7 +5,7 @@ umbgate long transmission-line pulse, unpowered, clamp on-time
 * PULSE SOURCE
 * The 50 ohm line and +0.5 A level of the tlp bench, held for 1 us so that the
 * clamp lets go under the pulse at every corner.
-.param tlp_open_v=28
+.param tlp_open_v=28.8
 Vtlp tlp_src 0 PWL(0 0 10n 0 20n {tlp_open_v} 1020n {tlp_open_v} 1030n 0)
 Rtlp tlp_src pad 50
 

@@ -14,12 +14,13 @@
 .subckt umbgate_analog PAD RFOUT VDD VSS IREF TEST REPLICA_EN LNA_OFF
 
 * PROTECTION ESTIMATES
-* Extraction is capacitance only, so the resistances below come from the drawn
-* geometry, printed by the layout script, and must stay at or above its figures.
-* Diode groups: contacts, well between diode and tie, and the local wiring.
-Rdp PAD pad_p 1.5
-Rdn PAD pad_n 4.3
-* ESD bus, each rail: 0.2 ohm at most from the drawn metal
+* Extraction is capacitance only, so the wiring resistance of the pulse paths
+* stands here. Each figure is at or above the core's RC extraction at the kit's
+* high-resistance corner, which tests/test_protection_estimates.py checks.
+* Diode groups: both sides of the junction, from the port to the diodes.
+Rdp PAD pad_p 3.5
+Rdn PAD pad_n 8.6
+* Rails: clamp drains from VDD and clamp sources from VSS
 Rbus_vdd vdd_esd VDD 0.2
 Rbus_vss vss_core VSS 0.2
 

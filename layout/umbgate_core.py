@@ -817,6 +817,7 @@ def field(x0, y0, columns, trigger_column):
 # From the drawn geometry, with the kit's Magic extraction figures: ohm a contact and ohm a square.
 CONTACT = {"p+": 585, "n+": 185, "poly": 152, MCON: 9.3, VIA1: 4.5, VIA2: 3.41, VIA3: 3.41, VIA4: 0.38}
 SHEET = {"li": 12.8, "poly": 48.2, "nwell": 950, "pwell": 4400, MET1: 0.125, MET2: 0.125, MET3: 0.047, MET4: 0.047, MET5: 0.029}
+WELL_HIGH = {"nwell": 1350, "pwell": 4400}  # the kit's Magic style ngspice(hrhc)
 
 
 def parallel(*values):
@@ -849,11 +850,15 @@ def diode_side(found, side):
     return li + cuts_ + strap + finger + spine
 
 
+def well_spreading(found, sheet):
+    """The well between each stripe and its two ties, 0.27 um across, over the stripe's length."""
+    return sheet["nwell" if found["nwell"] else "pwell"] * TIE_GAP / (2 * found["count"] * LENGTH)
+
+
 def diode_group(found):
     """Diode contacts, the well between diode and tie, tie contacts facing the diodes, and the pad's wiring."""
     p_type = found["nwell"]
-    well = SHEET["nwell" if p_type else "pwell"] * TIE_GAP / (2 * found["count"] * LENGTH)
-    return (CONTACT["p+" if p_type else "n+"] / found["diode_licons"] + well
+    return (CONTACT["p+" if p_type else "n+"] / found["diode_licons"] + well_spreading(found, SHEET)
             + CONTACT["n+" if p_type else "p+"] / found["tie_licons"] + diode_side(found, "diode"))
 
 
@@ -879,7 +884,8 @@ def report(dp, dn, cl, ln, bar_length):
             + SHEET[MET3] * feed["bus"][0] / feed["bus"][1] / 4)
     for name, value in (("dp_series_ohm", diode_group(dp)), ("dn_series_ohm", diode_group(dn)),
                         ("vdd_esd_bus_ohm", diode_side(dp, "tie")), ("vdd_bus_ohm", vdd),
-                        ("vss_bus_ohm", max(vss_clamp, vss_ties)), ("m1_gate_ohm", gate)):
+                        ("vss_bus_ohm", max(vss_clamp, vss_ties)), ("m1_gate_ohm", gate),
+                        ("dp_well_high_ohm", well_spreading(dp, WELL_HIGH)), ("dn_well_high_ohm", well_spreading(dn, WELL_HIGH))):
         print(f"{name} = {value:.3f}")
 
 
