@@ -9,7 +9,7 @@ CROSSING_CORNERS := ss_cold_low_rc,ff_hot_high_rc,ff_hot_low_vdd
 CROSSING_BENCHES := tlp ramp leakage replica sparam noise power
 REPLICA_CORNERS := ss_cold ff_cold tt
 
-.PHONY: typical check deps test signoff decoder-netlist tables pending crossings replica-300 long-pulse layout layout-png model-sweep test-limits datasheet-plots $(addprefix bench-,$(BENCHES))
+.PHONY: typical check deps test signoff decoder-netlist tables pending crossings replica-300 long-pulse rc-check layout layout-png model-sweep test-limits datasheet-plots $(addprefix bench-,$(BENCHES))
 
 # whole input at the typical corner, one bench after another, then one table
 typical: layout decoder-netlist
@@ -77,6 +77,14 @@ replica-300:
 # the clamp's on-time under a 1 us pulse at every corner
 long-pulse:
 	signoff sim runs/long_pulse.toml tlp_long --corner $(ALL_CORNERS) -j 5 --out build/long_pulse
+
+# the short benches on the core extracted with wiring resistance, one folder a group
+rc-check: layout
+	@status=0; \
+		signoff sim runs/rc_check.toml replica noise sparam --corner tt,ss_hot --samples 0 -j 3 \
+			--out build/rc_check/rf || status=$$?; \
+		signoff sim runs/rc_check.toml tlp --corner tt,ss_hot,ss_cold -j 3 --out build/rc_check/tlp || status=$$?; \
+		exit $$status
 
 # the model against LNA current and pad capacitance at every corner, and its figures in doc/
 model-sweep: layout

@@ -28,19 +28,23 @@ stop when v(pad) > 6
 tran 0.05n 1040n 0 0.2n
 
 * ON-TIME
-* The clamp is on while its gate is above VDD/2. The 50 mV offset on the rising
-* crossing keeps the search clear of the unpowered rail before the edge.
-let on = v(xdut.xcore.clamp_gate) - v(vdd) / 2
-meas tran clamp_on_at when on=0.05 rise=1 td=10n
-meas tran clamp_off_at when on=0 fall=1 td=$&clamp_on_at
-let clamp_on_ns = (clamp_off_at - clamp_on_at) * 1e9
+* The clamp is on while its gate is above VDD/2. Its on-time is the time spent
+* there from the start of the edge to the end of the flat top, so a clamp that
+* never lets go within the pulse reads the whole 1 us, a lower bound.
+let pulse = (time ge 10n) * (time le 1020n)
+let on = (v(xdut.xcore.clamp_gate) gt v(vdd) / 2) * pulse
+let clamp_on_ns = vecmax(integ(on)) * 1e9
+let clamp_released = vecmax((v(xdut.xcore.clamp_gate) lt v(vdd) / 2) * (time ge 100n) * (time le 1020n))
 
 * PAD HELD
 * VDD starts to climb as soon as the gate sags, tens of ns before the gate
 * reaches VDD/2, so the time until the pad passes the 3.6 V limit is printed
-* too. The search starts after the edge.
-meas tran pad_limit_at when v(pad)=3.6 rise=1 td=30n
-let pad_held_ns = (pad_limit_at - clamp_on_at) * 1e9
+* too, counted from the first time the gate was on. A pad that never passes
+* it reads the time to the end of the flat top.
+let on_at = vecmin(on * time + (1 - on) * 1020n)
+let over = (v(pad) gt 3.6) * (time ge 30n) * (time le 1020n)
+let limit_at = vecmin(over * time + (1 - over) * 1020n)
+let pad_held_ns = (limit_at - on_at) * 1e9
 
 * PAD
 * Peak over the 240 ns that the clamp must stay on, from the start of the edge
@@ -50,6 +54,7 @@ let flat = (time ge 100n) * (time le 250n)
 let ipad_a = mean(flat * (v(tlp_src) - v(pad))) / mean(flat) / 50
 
 echo "clamp_on_ns = $&clamp_on_ns"
+echo "clamp_released = $&clamp_released"
 echo "pad_held_ns = $&pad_held_ns"
 echo "vpad_peak_v = $&vpad_peak_v"
 echo "ipad_a = $&ipad_a"

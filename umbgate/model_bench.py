@@ -244,7 +244,7 @@ def run_ngspice(deck, folder, name):
     if result.returncode != 0:
         raise BenchError(f"{name}: ngspice exited with {result.returncode} (see {name}.log)")
     for line in output.splitlines():
-        if re.match(r"\s*(error|fatal)", line, re.IGNORECASE):
+        if re.match(r"\s*(error|fatal)\b", line, re.IGNORECASE):
             raise BenchError(f"{name}: ngspice: {line.strip()}")
     return result.stdout
 

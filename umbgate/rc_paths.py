@@ -12,7 +12,6 @@ import scipy.sparse.linalg
 
 ROOT = Path(__file__).resolve().parent.parent
 DIODES = {"sky130_fd_pr__diode_pd2nw_05v5": "dp", "sky130_fd_pr__diode_pw2nd_05v5": "dn"}
-WELL_SIDE = {"dp": "cathode", "dn": "anode"}  # the terminal Magic places in the well
 
 # The kit's Magic technology carries its high-end corner resistances as the extraction style
 # ngspice(hrhc). The commands follow the kit's usual flat extraction with port names kept.
@@ -121,25 +120,29 @@ def effective(resistors, port, group):
     return float(scipy.sparse.linalg.spsolve(reduced, current)[where])
 
 
-def links(resistors, group):
-    """The group and every node one resistor away from it."""
-    near = set(group)
-    for a, b, _ in resistors:
-        if a in group:
-            near.add(b)
-        if b in group:
-            near.add(a)
-    return near
+def well_links(resext):
+    """Magic's well resistance of each diode group: the resistors that join each diode's well-side
+    terminal (Dp's n-well, Dn's p-well) to the ties, all in parallel, from the unreduced .res.ext."""
+    resistors, terminals = [], {"dp": set(), "dn": set()}
+    for line in Path(resext).read_text().splitlines():
+        words = line.split()
+        if words[:1] == ["resist"]:
+            resistors.append((words[1].strip('"'), words[2].strip('"'), float(words[3])))
+        elif words[:1] == ["device"] and words[2] in DIODES:
+            quoted = [word.strip('"') for word in words if word.startswith('"')]
+            terminals[DIODES[words[2]]].add(quoted[2])
+    found = {}
+    for group, nodes in terminals.items():
+        conductance = sum(1 / r for a, b, r in resistors if a in nodes or b in nodes)
+        if not nodes or not conductance:
+            raise ValueError(f"{resext}: no well links for {group}")
+        found[group] = 1 / conductance
+    return found
 
 
 def paths(netlist):
-    """Every path, and for the well-side terminals the same path with Magic's well links shorted."""
     resistors, groups = read(netlist)
-    figures = {name: effective(resistors, port, groups[group]) for name, port, group in PATHS}
-    for diode, side in WELL_SIDE.items():
-        name, port, group = next(p for p in PATHS if p[2] == f"{diode}_{side}")
-        figures[name + "_no_well"] = effective(resistors, port, links(resistors, groups[group]))
-    return figures
+    return {name: effective(resistors, port, groups[group]) for name, port, group in PATHS}
 
 
 def estimates(level=ROOT / "circuits" / "umbgate_analog.sp"):
@@ -152,14 +155,13 @@ def estimates(level=ROOT / "circuits" / "umbgate_analog.sp"):
     return found
 
 
-def floors(figures, wells):
-    """What each estimate must reach: the extracted path, or the path without Magic's well links plus the
-    drawn well spreading at the high corner, whichever is larger."""
-    dp = max(figures["pad_p_dp"] + figures["vdd_esd_dp"],
-             figures["pad_p_dp"] + figures["vdd_esd_dp_no_well"] + wells["dp_well_high_ohm"])
-    dn = max(figures["pad_n_dn"] + figures["vss_dn"],
-             figures["pad_n_dn"] + figures["vss_dn_no_well"] + wells["dn_well_high_ohm"])
-    return {"Rdp": dp, "Rdn": dn, "Rbus_vdd": figures["vdd_clamp"], "Rbus_vss": figures["vss_clamp"]}
+def floors(figures, links, wells):
+    """What each estimate must reach. A diode group is both sides of its junction; on the well side the
+    larger of Magic's own well links and the drawn gap formula at the high corner stands."""
+    dp_well = max(figures["vdd_esd_dp"], figures["vdd_esd_dp"] - links["dp"] + wells["dp_well_high_ohm"])
+    dn_well = max(figures["vss_dn"], figures["vss_dn"] - links["dn"] + wells["dn_well_high_ohm"])
+    return {"Rdp": figures["pad_p_dp"] + dp_well, "Rdn": figures["pad_n_dn"] + dn_well,
+            "Rbus_vdd": figures["vdd_clamp"], "Rbus_vss": figures["vss_clamp"]}
 
 
 def wells(report):
@@ -183,12 +185,16 @@ def main():
     gds = folder / "umbgate_core.gds"
     layout = subprocess.run([sys.executable, str(ROOT / "layout" / "umbgate_core.py"), str(gds)], cwd=ROOT,
                             capture_output=True, text=True, check=True)
-    figures = paths(extract(gds, folder))
+    netlist = extract(gds, folder)
+    figures = paths(netlist)
+    links = well_links(netlist.with_suffix(".res.ext"))
     for name, value in figures.items():
         print(f"{name}_ohm = {value:.3f}")
+    for name, value in links.items():
+        print(f"{name}_well_links_ohm = {value:.3f}")
     level = estimates()
     status = 0
-    for name, floor in floors(figures, wells(layout.stdout)).items():
+    for name, floor in floors(figures, links, wells(layout.stdout)).items():
         verdict = "ok" if level[name] >= floor else "BELOW"
         status |= level[name] < floor
         print(f"{name}: level {level[name]:.3f} ohm, high-corner extraction {floor:.3f} ohm, {verdict}")
