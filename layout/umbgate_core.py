@@ -235,11 +235,13 @@ def resistor(x0, y0, w, l):
 # Stripes of 20 x 0.25 um, each between two tie stripes 0.27 um away; the outer tie stripes and two bars
 # close the ladder into a ring. Only li and met1 follow a diode stripe, and its met1 runs out at both
 # ends into a pad bus, so no metal of the pad runs beside or over a tie strap. A tie stripe carries li,
-# a via stack every 1.0 um and a met3 strap; met4 fingers cross the ladder from the straps to the tie
-# spine, over the pad's met1 alone.
+# a two-cut via stack every 2.0 um and a met3 strap; met4 and met5 fingers cross the ladder from the
+# straps to the tie spine, over the pad's met1 alone. The tie stays one licon column wide, because Magic
+# links a diode to its ties through the well over their centre spacing, and a tie wide enough for two
+# columns costs more there than its licons save.
 STRIPE, TIE_GAP, LENGTH = 250, 270, 20000
-PAD_METAL, TIE_PITCH, BUS, BUS_GAP = 460, 1000, 1400, 150
-TIE_FINGERS, TIE_FINGER = 3, 1600
+PAD_METAL, TIE_PITCH, BUS, BUS_GAP = 300, 2000, 1400, 150
+TIE_FINGERS, TIE_FINGER = 5, 1600
 
 
 def licon_column(cx, y0, y1):
@@ -287,14 +289,17 @@ def diodes(x0, y0, count, pad, tie, nwell):
             found["tie_licons"] += y0 <= start + i * 340 + 85 <= y0 + LENGTH  # facing the diodes only
         box(LI, cx - 85, start - 80, cx + 85, start + span + 80)
 
-        # via stacks up to the met3 strap
-        stacks = (LENGTH - 600) // TIE_PITCH + 1
+        # via stacks of two cuts a level up to the met3 strap
+        stacks = (LENGTH - 800) // TIE_PITCH + 1
         for y in range(y0 + (LENGTH - (stacks - 1) * TIE_PITCH) // 2, y0 + LENGTH, TIE_PITCH):
-            box(MCON, cx - 85, y - 85, cx + 85, y + 85)
-            box(MET1, cx - 130, y - 160, cx + 130, y + 160)
-            box(VIA1, cx - 75, y - 75, cx + 75, y + 75)
-            box(MET2, cx - 140, y - 185, cx + 140, y + 185)
-            box(VIA2, cx - 100, y - 100, cx + 100, y + 100)
+            for dy in (-180, 180):
+                box(MCON, cx - 85, y + dy - 85, cx + 85, y + dy + 85)
+            box(MET1, cx - 130, y - 325, cx + 130, y + 325)
+            for dy in (-160, 160):
+                box(VIA1, cx - 75, y + dy - 75, cx + 75, y + dy + 75)
+            box(MET2, cx - 140, y - 385, cx + 140, y + 385)
+            for dy in (-200, 200):
+                box(VIA2, cx - 100, y + dy - 100, cx + 100, y + dy + 100)
             found["tie_stacks"] += 1
         box(MET3, cx - 165, y0 + 150, cx + 165, y0 + LENGTH - 150)
         for fy in fingers:
