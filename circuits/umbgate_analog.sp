@@ -18,11 +18,11 @@
 * stands here. Each figure is at or above the core's RC extraction at the kit's
 * high-resistance corner, which tests/test_protection_estimates.py checks.
 * Diode groups: both sides of the junction, from the port to the diodes.
-Rdp PAD pad_p 3.5
-Rdn PAD pad_n 8.6
+Rdp PAD pad_p 2.0
+Rdn PAD pad_n 4.35
 * Rails: clamp drains from VDD and clamp sources from VSS
-Rbus_vdd vdd_esd VDD 0.2
-Rbus_vss vss_core VSS 0.2
+Rbus_vdd vdd_esd VDD 0.15
+Rbus_vss vss_core VSS 0.1
 
 * PAD METAL
 * Kept after drawing: the core layout draws the diodes, not the pad.

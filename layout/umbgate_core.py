@@ -327,12 +327,12 @@ def diodes(x0, y0, count, pad, tie, nwell):
 
 
 # RAIL CLAMP
-# Two groups of three rows of 100 fingers (600 x 5 um at L 0.15), the rows of a group sharing their gate
+# Two groups of three rows of 150 fingers (900 x 5 um at L 0.15), the rows of a group sharing their gate
 # bars, with a substrate tie between the groups to keep every drain within 15 um of a tap. Each row
 # carries a VDD bar and a VSS bar on met3. Met4 straps cross the rows: the VSS ones are tied to a met5
 # plane over the clamp and the VDD ones run up into the VDD bus above it.
 def clamp(x0, y0):
-    rows, fingers, w, l = 6, 100, 5000, 150
+    rows, fingers, w, l = 6, 150, 5000, 150
     pitch, split = w + 550, w + 1890
     diffs = ["VSS" if i % 2 == 0 else "VDD" for i in range(fingers + 1)]
     strips, bars = [], {"VDD": [], "VSS": []}
@@ -385,7 +385,7 @@ def clamp(x0, y0):
     box(MET1, left, tie, right, tie + 410)
     cuts(LICON, left + 540, tie + 120, right - 540, tie + 290, 170, 170)
     cuts(MCON, left + 540, tie + 120, right - 540, tie + 290, 170, 190)
-    for k in range(8):
+    for k in range((x1 - x0) // 6000):
         px = x0 + k * 6000
         stack(px, y0 - 2410, px + 1600, y0 - 800, MET1, MET5)
     return {"box": (left, y0 - 2410, right, bus[1]), "bus": bus, "gate": (x0 - 800, x1 + 300), "straps": straps,
@@ -899,25 +899,26 @@ def main():
 
     # PROTECTION
     # the pad is on the left: diodes at the edge, the clamp behind them, the trigger behind the clamp
-    dn = diodes(4000, 1550, 10, "PAD_N", "VSS", False)
-    dp = diodes(4000, 24950, 14, "PAD_P", "VDD_ESD", True)
-    cl = clamp(25610, 3000)
+    dn = diodes(4000, 1550, 21, "PAD_N", "VSS", False)
+    dp = diodes(4000, 24950, 28, "PAD_P", "VDD_ESD", True)
+    cl = clamp(dp["spines"]["VDD_ESD"][1] + 3450, 3000)
     c_left, c_low, c_right, c_top = cl["box"]
+    shift = c_right - 71750  # everything behind the clamp moves with its right edge
     box(MET5, dn["spines"]["VSS"][0], 1500, c_left + 100, 21500)
 
     # MIM FIELD
     # Its met3 runs down onto the clamp's top VSS bar and its met4 onto the VDD bus.
     fy = 48000
-    mf = field(4000, fy, 5, 2)
+    mf = field(4000 + shift, fy, 5, 2)
     box(MET3, c_left + 1750, c_top - 9950, c_right - 1750, fy)
     box(MET4, c_left, cl["bus"][1] - 200, c_right, fy + 200)
 
     # TRIGGER
-    tr = trigger(73500, cl["gate"][1], mf["rc"], mf["hold_x"])
+    tr = trigger(73500 + shift, cl["gate"][1], mf["rc"], mf["hold_x"])
     box(MET5, c_right - 100, cl["bus"][0], tr["box"][0] + 45000, cl["bus"][1])
 
     # LNA, MIRROR AND VCAS BRANCH
-    ln = lna(155300, 9500)
+    ln = lna(155300 + shift, 9500)
     l_left, l_low, l_right, l_high = ln["box"]
     ex = vcas_branch(l_right + 1500, l_low, sum(ln["gate_bus"]) // 2)
 
