@@ -240,7 +240,7 @@ def resistor(x0, y0, w, l):
 # links a diode to its ties through the well over their centre spacing, and a tie wide enough for two
 # columns costs more there than its licons save.
 STRIPE, TIE_GAP, LENGTH = 250, 270, 20000
-PAD_METAL, TIE_PITCH, BUS, BUS_GAP = 300, 2000, 1400, 150
+PAD_METAL, TIE_PITCH, BUS, BUS_GAP = 230, 2000, 1400, 150
 TIE_FINGERS, TIE_FINGER = 5, 1600
 
 
@@ -847,7 +847,7 @@ def diode_side(found, side):
         return CONTACT[MCON] / found["diode_mcons"] + stripe + bus + spine
     stacks = found["tie_stacks"]
     li = SHEET["li"] * TIE_PITCH / 2 / 170 / 3 / 2 / stacks
-    cuts_ = (CONTACT[MCON] + CONTACT[VIA1] + CONTACT[VIA2]) / stacks + CONTACT[VIA3] / found["tie_via3"] + CONTACT[VIA4] / found["tie_via4"]
+    cuts_ = (CONTACT[MCON] + CONTACT[VIA1] + CONTACT[VIA2]) / (2 * stacks) + CONTACT[VIA3] / found["tie_via3"] + CONTACT[VIA4] / found["tie_via4"]
     strap = SHEET[MET3] * LENGTH / TIE_FINGERS / 2 / 330 / 3 / 2 / TIE_FINGERS / (found["count"] + 1)
     width = found["box"][2] - found["spines"][list(found["spines"])[0]][1]
     finger = collected(parallel(SHEET[MET4], SHEET[MET5]), width, TIE_FINGER) / TIE_FINGERS
