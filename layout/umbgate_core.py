@@ -235,11 +235,13 @@ def resistor(x0, y0, w, l):
 # Stripes of 20 x 0.25 um, each between two tie stripes 0.27 um away; the outer tie stripes and two bars
 # close the ladder into a ring. Only li and met1 follow a diode stripe, and its met1 runs out at both
 # ends into a pad bus, so no metal of the pad runs beside or over a tie strap. A tie stripe carries li,
-# a via stack every 1.0 um and a met3 strap; met4 fingers cross the ladder from the straps to the tie
-# spine, over the pad's met1 alone.
+# a two-cut via stack every 2.0 um and a met3 strap; met4 and met5 fingers cross the ladder from the
+# straps to the tie spine, over the pad's met1 alone. The tie stays one licon column wide, because Magic
+# links a diode to its ties through the well over their centre spacing, and a tie wide enough for two
+# columns costs more there than its licons save.
 STRIPE, TIE_GAP, LENGTH = 250, 270, 20000
-PAD_METAL, TIE_PITCH, BUS, BUS_GAP = 460, 1000, 1400, 150
-TIE_FINGERS, TIE_FINGER = 3, 1600
+PAD_METAL, TIE_PITCH, BUS, BUS_GAP = 230, 2000, 1400, 150
+TIE_FINGERS, TIE_FINGER = 5, 1600
 
 
 def licon_column(cx, y0, y1):
@@ -287,14 +289,17 @@ def diodes(x0, y0, count, pad, tie, nwell):
             found["tie_licons"] += y0 <= start + i * 340 + 85 <= y0 + LENGTH  # facing the diodes only
         box(LI, cx - 85, start - 80, cx + 85, start + span + 80)
 
-        # via stacks up to the met3 strap
-        stacks = (LENGTH - 600) // TIE_PITCH + 1
+        # via stacks of two cuts a level up to the met3 strap
+        stacks = (LENGTH - 800) // TIE_PITCH + 1
         for y in range(y0 + (LENGTH - (stacks - 1) * TIE_PITCH) // 2, y0 + LENGTH, TIE_PITCH):
-            box(MCON, cx - 85, y - 85, cx + 85, y + 85)
-            box(MET1, cx - 130, y - 160, cx + 130, y + 160)
-            box(VIA1, cx - 75, y - 75, cx + 75, y + 75)
-            box(MET2, cx - 140, y - 185, cx + 140, y + 185)
-            box(VIA2, cx - 100, y - 100, cx + 100, y + 100)
+            for dy in (-180, 180):
+                box(MCON, cx - 85, y + dy - 85, cx + 85, y + dy + 85)
+            box(MET1, cx - 130, y - 325, cx + 130, y + 325)
+            for dy in (-160, 160):
+                box(VIA1, cx - 75, y + dy - 75, cx + 75, y + dy + 75)
+            box(MET2, cx - 140, y - 385, cx + 140, y + 385)
+            for dy in (-200, 200):
+                box(VIA2, cx - 100, y + dy - 100, cx + 100, y + dy + 100)
             found["tie_stacks"] += 1
         box(MET3, cx - 165, y0 + 150, cx + 165, y0 + LENGTH - 150)
         for fy in fingers:
@@ -322,12 +327,12 @@ def diodes(x0, y0, count, pad, tie, nwell):
 
 
 # RAIL CLAMP
-# Two groups of three rows of 100 fingers (600 x 5 um at L 0.15), the rows of a group sharing their gate
+# Two groups of three rows of 150 fingers (900 x 5 um at L 0.15), the rows of a group sharing their gate
 # bars, with a substrate tie between the groups to keep every drain within 15 um of a tap. Each row
 # carries a VDD bar and a VSS bar on met3. Met4 straps cross the rows: the VSS ones are tied to a met5
 # plane over the clamp and the VDD ones run up into the VDD bus above it.
 def clamp(x0, y0):
-    rows, fingers, w, l = 6, 100, 5000, 150
+    rows, fingers, w, l = 6, 150, 5000, 150
     pitch, split = w + 550, w + 1890
     diffs = ["VSS" if i % 2 == 0 else "VDD" for i in range(fingers + 1)]
     strips, bars = [], {"VDD": [], "VSS": []}
@@ -380,7 +385,7 @@ def clamp(x0, y0):
     box(MET1, left, tie, right, tie + 410)
     cuts(LICON, left + 540, tie + 120, right - 540, tie + 290, 170, 170)
     cuts(MCON, left + 540, tie + 120, right - 540, tie + 290, 170, 190)
-    for k in range(8):
+    for k in range((x1 - x0) // 6000):
         px = x0 + k * 6000
         stack(px, y0 - 2410, px + 1600, y0 - 800, MET1, MET5)
     return {"box": (left, y0 - 2410, right, bus[1]), "bus": bus, "gate": (x0 - 800, x1 + 300), "straps": straps,
@@ -842,7 +847,7 @@ def diode_side(found, side):
         return CONTACT[MCON] / found["diode_mcons"] + stripe + bus + spine
     stacks = found["tie_stacks"]
     li = SHEET["li"] * TIE_PITCH / 2 / 170 / 3 / 2 / stacks
-    cuts_ = (CONTACT[MCON] + CONTACT[VIA1] + CONTACT[VIA2]) / stacks + CONTACT[VIA3] / found["tie_via3"] + CONTACT[VIA4] / found["tie_via4"]
+    cuts_ = (CONTACT[MCON] + CONTACT[VIA1] + CONTACT[VIA2]) / (2 * stacks) + CONTACT[VIA3] / found["tie_via3"] + CONTACT[VIA4] / found["tie_via4"]
     strap = SHEET[MET3] * LENGTH / TIE_FINGERS / 2 / 330 / 3 / 2 / TIE_FINGERS / (found["count"] + 1)
     width = found["box"][2] - found["spines"][list(found["spines"])[0]][1]
     finger = collected(parallel(SHEET[MET4], SHEET[MET5]), width, TIE_FINGER) / TIE_FINGERS
@@ -894,25 +899,26 @@ def main():
 
     # PROTECTION
     # the pad is on the left: diodes at the edge, the clamp behind them, the trigger behind the clamp
-    dn = diodes(4000, 1550, 10, "PAD_N", "VSS", False)
-    dp = diodes(4000, 24950, 14, "PAD_P", "VDD_ESD", True)
-    cl = clamp(25610, 3000)
+    dn = diodes(4000, 1550, 21, "PAD_N", "VSS", False)
+    dp = diodes(4000, 24950, 28, "PAD_P", "VDD_ESD", True)
+    cl = clamp(dp["spines"]["VDD_ESD"][1] + 3450, 3000)
     c_left, c_low, c_right, c_top = cl["box"]
+    shift = c_right - 71750  # everything behind the clamp moves with its right edge
     box(MET5, dn["spines"]["VSS"][0], 1500, c_left + 100, 21500)
 
     # MIM FIELD
     # Its met3 runs down onto the clamp's top VSS bar and its met4 onto the VDD bus.
     fy = 48000
-    mf = field(4000, fy, 5, 2)
+    mf = field(4000 + shift, fy, 5, 2)
     box(MET3, c_left + 1750, c_top - 9950, c_right - 1750, fy)
     box(MET4, c_left, cl["bus"][1] - 200, c_right, fy + 200)
 
     # TRIGGER
-    tr = trigger(73500, cl["gate"][1], mf["rc"], mf["hold_x"])
+    tr = trigger(73500 + shift, cl["gate"][1], mf["rc"], mf["hold_x"])
     box(MET5, c_right - 100, cl["bus"][0], tr["box"][0] + 45000, cl["bus"][1])
 
     # LNA, MIRROR AND VCAS BRANCH
-    ln = lna(155300, 9500)
+    ln = lna(155300 + shift, 9500)
     l_left, l_low, l_right, l_high = ln["box"]
     ex = vcas_branch(l_right + 1500, l_low, sum(ln["gate_bus"]) // 2)
 
