@@ -20,11 +20,22 @@ Xr12 r11 r12 VSS sky130_fd_pr__res_high_po w=0.69 l=19.8
 Xr13 r12 rc VSS sky130_fd_pr__res_high_po w=0.69 l=19.8
 Xc rc VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF
 
-* DETECTOR INVERTER
-* Trips near 0.37 of VDD, so the RC node stays above it while a slow supply
-* ramp crosses 0.3 to 0.5 V.
-Xp1 n1 rc VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L 0.25 for off current
-Xn1 n1 rc VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4x the PMOS, trip point low
+* DETECTOR
+* A low-Vt PMOS against a resistor fires once VDD runs about 0.4 V ahead of
+* the RC node, whatever the supply. That catches a pulse with the supply up,
+* while a 10 us ramp leads the node by only tau times the slope (0.11 V at
+* most). The resistor, not a transistor, holds n1 low so that n1 stays low at
+* any supply on the ramp.
+Xp1 n1 rc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ L 0.5 keeps its off current near 0.13 uA at ff_hot
+Xd1 n1 d1 VSS sky130_fd_pr__res_high_po w=0.35 l=19.8 $ three narrow segments, about 60 kohm
+Xd2 d1 d2 VSS sky130_fd_pr__res_high_po w=0.35 l=19.8
+Xd3 d2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=19.8
+
+* DETECTOR BUFFER
+Xp7 n1b n1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low Vt, holds n1b high on a ramp below 0.6 V
+Xn7 n1b n1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trips low, light load on n1
+Xp8 f n1b VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drives Xn2 and Xn6, L 0.25 for off current
+Xn8 f n1b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * HOLD TIMER
 * The same resistor and plate as the detector. Xn2 empties the plate while the
@@ -46,13 +57,16 @@ Xt11 t10 t11 VSS sky130_fd_pr__res_high_po w=0.69 l=19.8
 Xt12 t11 t12 VSS sky130_fd_pr__res_high_po w=0.69 l=19.8
 Xt13 t12 hold VSS sky130_fd_pr__res_high_po w=0.69 l=19.8
 Xch hold VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF, starts empty on an unpowered rail
-Xn2 hold n1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ empties the plate in a few ns
+Xn2 hold f VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=5.8 pd=18.32 ps=22.9 $ empties a full plate in under 1 ns with the supply up
 
 * INVERTER CHAIN
+* With the supply up the plate starts full, so Xn6 pulls n4 down straight from
+* the detector and the timer takes over once it is empty.
 Xp3 n3 hold VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L 0.25 for off current
-Xn3 n3 hold VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ trips near 0.37 of VDD, as Xn1
+Xn3 n3 hold VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4x the PMOS, trips near 0.37 of VDD
 Xp4 n4 n3 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak, charges Xc4 on a slow ramp
 Xn4 n4 n3 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ beats the coupling of Xp5's gate to VDD
+Xn6 n4 f VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=6.96 as=8.12 pd=26.48 ps=30.9 $ 6x Xp4, overrides it while the plate empties
 Xp5 GATE n4 VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=0.25 nf=40 ad=58 as=60.9 pd=223 ps=234 $ clamp gate up in about 1 ns, L 0.25 for off current
 Xn5 GATE n4 VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=8.7 as=11.6 pd=33.5 ps=44.6 $ holds the clamp off when powered
 
