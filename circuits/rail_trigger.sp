@@ -57,7 +57,7 @@ Xt11 t10 t11 VSS sky130_fd_pr__res_high_po w=0.69 l=19.8
 Xt12 t11 t12 VSS sky130_fd_pr__res_high_po w=0.69 l=19.8
 Xt13 t12 hold VSS sky130_fd_pr__res_high_po w=0.69 l=19.8
 Xch hold VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF, starts empty on an unpowered rail
-Xn2 hold f VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=5.8 pd=18.32 ps=22.9 $ empties a full plate in under 1 ns with the supply up
+Xn2 hold f VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=10 ad=11.6 as=12.76 pd=45.8 ps=50.38 $ empties a full plate within the detector pulse with the supply up
 
 * INVERTER CHAIN
 * With the supply up the plate starts full, so Xn6 pulls n4 down straight from
