@@ -27,9 +27,12 @@ Xc rc VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF
 * most). The resistor, not a transistor, holds n1 low so that n1 stays low at
 * any supply on the ramp.
 Xp1 n1 rc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ L 0.5 keeps its off current near 0.13 uA at ff_hot
-Xd1 n1 d1 VSS sky130_fd_pr__res_high_po w=0.35 l=19.8 $ three narrow segments, about 60 kohm
-Xd2 d1 d2 VSS sky130_fd_pr__res_high_po w=0.35 l=19.8
-Xd3 d2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=19.8
+* Magic extracts a 0.35 um segment as the kit's fixed-width res_high_po_0p35,
+* which reads 11 % above the generic model at the same length. At l 17.725 it
+* gives the 20.2 kohm of the generic w 0.35, l 19.8 segment at tt.
+Xd1 n1 d1 VSS sky130_fd_pr__res_high_po_0p35 l=17.725 $ three narrow segments, about 60 kohm
+Xd2 d1 d2 VSS sky130_fd_pr__res_high_po_0p35 l=17.725
+Xd3 d2 VSS VSS sky130_fd_pr__res_high_po_0p35 l=17.725
 
 * DETECTOR BUFFER
 Xp7 n1b n1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low Vt, holds n1b high on a ramp below 0.6 V

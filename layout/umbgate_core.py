@@ -632,56 +632,109 @@ def vcas_branch(x0, y0, gate_y):
 
 
 # RAIL TRIGGER
-# As rail_trigger.sp stands: three chains of straight res_high_po segments joined in metal (the clamp
-# gate pull-down, the hold timer and the detector, left to right), the inverter stages in one row below
-# them, Xc4 and Xc3 on their right and the two timing plates in the MIM field above. Chains run from
-# the top of their first segment (VDD) to the bottom of their last, the pull-down from the bottom.
-CHAINS = [("GATE", "VSS", 5, 1), ("VDD", "hold", 13, -1), ("VDD", "rc", 13, 1)]  # start, end, segments, direction
-SEGMENT = (690, 19800)
-STAGES = [  # nfet (fingers, w, l), pfet or None, input, output; left to right
-    ((6, 5000, 150), (40, 5000, 250), "n4", "GATE"),
-    ((2, 4000, 150), (1, 4000, 150), "n3", "n4"),
-    ((2, 4000, 150), (1, 2000, 250), "hold", "n3"),
-    ((1, 4000, 150), None, "n1", "hold"),
-    ((2, 4000, 150), (1, 2000, 250), "rc", "n1"),
+# As rail_trigger.sp stands: four chains of straight res_high_po segments joined in metal (the clamp
+# gate pull-down, the hold timer, the RC detector and the detector's narrow pull-down, left to right),
+# the stages in one row below them, Xc4 and Xc3 on their right and the two timing plates in the MIM
+# field above. The stages run from the clamp gate on the left to the detector PMOS on the right, each
+# output wire shared with the stage on its left. A finger taller than the row reaches into the other
+# row, the nwell stepping round it.
+LVTN = (125, 44)  # low-Vt implant, from the kit's Magic cifinput and KLayout layer properties
+SEGMENT, NARROW = (690, 19800), (350, 17725)
+CHAINS = [  # start, end, segments, direction, segment, starts at the bottom
+    ("GATE", "VSS", 5, 1, SEGMENT, True),
+    ("VDD", "hold", 13, -1, SEGMENT, False),
+    ("VDD", "rc", 13, 1, SEGMENT, False),
+    ("n1", "VSS", 3, 1, NARROW, True),
 ]
+STAGES = [  # input, output, nfet (fingers, w, l) or None, pfet (fingers, w, l, low Vt) or None; left to right
+    ("n4", "GATE", (6, 5000, 150), (40, 5000, 250, False)),  # Xn5, Xp5
+    ("n3", "n4", (1, 8000, 150), (1, 4000, 150, False)),  # Xn4, Xp4
+    ("hold", "n3", (1, 8000, 150), (1, 2000, 250, False)),  # Xn3, Xp3
+    ("f", "hold", (10, 4000, 150), None),  # Xn2
+    ("n1b", "f", (1, 2000, 150), (1, 8000, 250, False)),  # Xn8, Xp8
+    ("n1", "n1b", (1, 2000, 150), (1, 1000, 350, True)),  # Xn7, Xp7
+    ("rc", "n1", None, (1, 8000, 500, True)),  # Xp1
+]
+EXTRA = ("f", "n4", (6, 4000, 150))  # Xn6: gate, drain, nfet; under Xp5 at the right end of its stage
+ROW = 5000  # the tallest finger that keeps to its own row
 
 
 def chains(x0, y0):
-    """The segments at a 1.4 um pitch; returns the centre of each chain's free heads by net."""
-    w, l = SEGMENT
+    """The segments at a 1.4 um pitch; returns the centre of each chain's free heads by net, as (x, y, low)."""
     ends, k = {}, 0
-    for start, end, count, direction in CHAINS:
-        assert count % 2, "an odd count keeps both ends of a chain where the routing expects them"
+    centre = lambda head: ((head[0] + head[2]) // 2, (head[1] + head[3]) // 2)
+    for start, end, count, direction, (w, l), start_low in CHAINS:
         places = [x0 + (k + i) * 1400 for i in range(count)][::direction]
         heads = [resistor(x, y0, w, l) for x in places]
-        start_low = start == "GATE"
+        low, high = min(places), max(places) + w
+        box(RPM, low - 460, y0 - 200, high + 460, y0 + l + 2 * HEAD + 200)  # narrow segments leave gaps
+        box(PSDM, low - 500, y0 - 240, high + 500, y0 + l + 2 * HEAD + 240)
         for i in range(count - 1):
             side = 0 if (i % 2 == 0) != start_low else 1
             a, b = sorted((heads[i][side], heads[i + 1][side]))
             box(MET1, a[0], a[1], b[2], a[3])
-        centre = lambda head: ((head[0] + head[2]) // 2, (head[1] + head[3]) // 2)
-        ends.setdefault(start, []).append(centre(heads[0][0 if start_low else 1]))
-        ends.setdefault(end, []).append(centre(heads[-1][1 if start_low else 0]))
+        end_low = start_low == (count % 2 == 0)
+        ends.setdefault(start, []).append((*centre(heads[0][0 if start_low else 1]), start_low))
+        ends.setdefault(end, []).append((*centre(heads[-1][0 if end_low else 1]), end_low))
         k += count
     return ends
 
 
 def stage_row(x0, vss_rail, vdd_rail, ny, py):
-    """Returns the x of each wire between stages, by net."""
+    """Returns the x of each wire between stages by net, the right end of the row, the nwell's keep-outs
+    round tall nfets and its extensions under tall pfets, and the met4 end of the extra nfet's gate."""
     wires, x = {}, x0
-    for (n_f, n_w, n_l), pfet, net_in, net_out in STAGES:
-        n_diffs = ["VSS" if i % 2 == 0 else net_out for i in range(n_f + 1)]
-        nf, n_strips, n_x1, _ = mos_row(x, ny, n_w, n_l, n_diffs, [net_in] * n_f, bars=(False, True))
-        devices = [(nf, n_strips, n_x1, ny, n_w)]
+    keep, grow = [], []
+    extra = None
+    for net_in, net_out, nfet, pfet in STAGES:
+        devices = []
+        n_top = n_x1 = None
+        if nfet:
+            fingers, w, l = nfet
+            diffs = ["VSS" if i % 2 == 0 else net_out for i in range(fingers + 1)]
+            columns, strips, n_x1, _ = mos_row(x, ny, w, l, diffs, [net_in] * fingers, bars=(False, True))
+            devices.append((columns, strips, n_x1, ny, w))
+            n_top = ny + w
+            if w > ROW:
+                keep.append((x - 400, n_x1 + 400, n_top + 400))
         if pfet:
-            p_f, p_w, p_l = pfet
-            p_diffs = ["VDD" if i % 2 == 0 else net_out for i in range(p_f + 1)]
-            pf, p_strips, p_x1, _ = mos_row(x, py, p_w, p_l, p_diffs, [net_in] * p_f, pmos=True, bars=(True, False))
-            devices.append((pf, p_strips, p_x1, py, p_w))
+            fingers, w, l, low_vt = pfet
+            px, p_y = x, py + ROW - w if w > ROW else py
+            if n_top is not None:
+                p_y = max(p_y, n_top + 1300)
+                if p_y + w > py + ROW + 300:
+                    # beside the tall nfet, its bottom bar level with the nfet's top bar
+                    px, p_y = n_x1 + 700, n_top + 800
+            assert p_y + w <= py + ROW + 300, (net_out, p_y, w)
+            diffs = ["VDD" if i % 2 == 0 else net_out for i in range(fingers + 1)]
+            columns, strips, p_x1, _ = mos_row(px, p_y, w, l, diffs, [net_in] * fingers, pmos=True, bars=(True, False))
+            devices.append((columns, strips, p_x1, p_y, w))
+            if low_vt:
+                box(LVTN, px - 250, p_y - 250, p_x1 + 250, p_y + w + 250)
+            if p_y < py:
+                grow.append((px - 1000, p_y - 1000, p_x1 + 1000))
         span = max(device[2] for device in devices) - x
         out_x, in_x = x - 900, x + span + 900
         wires[net_out], wires[net_in] = out_x, in_x
+        taken = []
+
+        # the extra nfet at the right end of the stage that takes its drain in
+        gate, drain, (fingers, w, l) = EXTRA
+        if drain == net_in:
+            ex0 = x + span - fingers * (l + SD) - SD
+            diffs = ["VSS" if i % 2 == 0 else drain for i in range(fingers + 1)]
+            columns, strips, e_x1, _ = mos_row(ex0, ny, w, l, diffs, [gate] * fingers, bars=(False, True))
+            for net, cx in columns:
+                if net == "VSS":
+                    box(MET1, cx - 130, vss_rail[0], cx + 130, ny + 200)
+                else:
+                    cuts(VIA2, cx - 100, ny + 250, cx + 100, ny + w - 250, 200, 200)
+            box(MET3, ex0 - 100, ny + 100, in_x + 400, ny + w - 100)
+            (_, sx0, _, low, high), = strips
+            extra = (ex0 - 800, (low + high) // 2)
+            box(MET2, extra[0], low, sx0, high)
+            via(*extra, MET2, MET4)
+
         for columns, strips, x1, y0, w in devices:
             for net, cx in columns:
                 if net == "VSS":
@@ -693,11 +746,13 @@ def stage_row(x0, vss_rail, vdd_rail, ny, py):
             box(MET3, out_x - 400, y0 + 100, x1 + 100, y0 + w - 100)
             for _, sx0, sx1, low, high in strips:
                 box(MET2, sx0, low, in_x + 200, high)
-                via(in_x, (low + high) // 2, MET2, MET3)
+                if all(abs((low + high) // 2 - y) > 400 for y in taken):  # strips that overlap share a via
+                    via(in_x, (low + high) // 2, MET2, MET3)
+                    taken.append((low + high) // 2)
         x += span + 1800
     for net, wx in wires.items():
-        vwire(MET3, wx, ny, py + 5000, 800)
-    return wires, x - 1800
+        vwire(MET3, wx, ny, py + ROW, 800)
+    return wires, x - 1800, keep, grow, extra
 
 
 TRIGGER_WIDTH = 76000
@@ -709,28 +764,39 @@ def trigger(x0, strap_x, field_rc, hold_x):
     ny, py, ry = 3000, 10500, 21700
     s0 = x0 + 1600
 
-    # inverter row between a substrate rail below and an n-well rail above
-    wires, s1 = stage_row(s0, rail, nrail, ny, py)
-    box(NWELL, s0 - 1500, 9500, s1 + 1500, 17100)
-    for layer, grow in ((TAP, 0), (NSDM, 125), (LI, 0), (MET1, 0)):
-        box(layer, s0 - 1300 - grow, nrail[0] - grow, s1 + 1300 + grow, nrail[1] + grow)
+    # stage row between a substrate rail below and an n-well rail above
+    wires, s1, keep, grow, extra = stage_row(s0, rail, nrail, ny, py)
+    well = gdstk.boolean(gdstk.rectangle((s0 - 1500, py - 1000), (s1 + 1500, 17100)),
+                         [gdstk.rectangle((a, low), (b, py - 1000)) for a, low, b in grow], "or")
+    well = gdstk.boolean(well, [gdstk.rectangle((a, ny - 1000), (b, high)) for a, b, high in keep], "not")
+    for polygon in well:
+        assert all(round(v) % 5 == 0 for v in polygon.points.flatten())
+        top.add(gdstk.Polygon(polygon.points / 1000, layer=NWELL[0], datatype=NWELL[1]))
+    for layer, grow_by in ((TAP, 0), (NSDM, 125), (LI, 0), (MET1, 0)):
+        box(layer, s0 - 1300 - grow_by, nrail[0] - grow_by, s1 + 1300 + grow_by, nrail[1] + grow_by)
     cuts(LICON, s0 - 1200, nrail[0] + 120, s1 + 1200, nrail[1] - 120, 170, 170)
     cuts(MCON, s0 - 1200, nrail[0] + 120, s1 + 1200, nrail[1] - 120, 170, 190)
 
-    for layer, grow in ((TAP, 0), (PSDM, 125), (LI, 0), (MET1, 0)):
-        box(layer, x0 - grow, rail[0] - grow, x0 + TRIGGER_WIDTH + grow, rail[1] + grow)
+    for layer, grow_by in ((TAP, 0), (PSDM, 125), (LI, 0), (MET1, 0)):
+        box(layer, x0 - grow_by, rail[0] - grow_by, x0 + TRIGGER_WIDTH + grow_by, rail[1] + grow_by)
     cuts(LICON, x0 + 200, rail[0] + 120, x0 + TRIGGER_WIDTH - 200, rail[1] - 120, 170, 170)
     cuts(MCON, x0 + 200, rail[0] + 120, x0 + TRIGGER_WIDTH - 200, rail[1] - 120, 170, 190)
 
-    # segments above the row
+    # Xn6's gate on met4 across to f
+    hwire(MET4, extra[0], wires["f"], extra[1], 500)
+    via(wires["f"], extra[1], MET3, MET4)
+
+    # segments above the row; the routing below takes each free head on the side named here
     ends = chains(x0 + 500, ry)
-    (gate_x, gate_y), = ends["GATE"]
+    sides = {"GATE": [True], "VSS": [False, False], "VDD": [False, False], "hold": [True], "rc": [True], "n1": [True]}
+    assert {net: [end[2] for end in found] for net, found in ends.items()} == sides, "a chain end moved"
+    (gate_x, gate_y, _), = ends["GATE"]
     via(gate_x, gate_y, MET1, MET3)
     vwire(MET3, wires["GATE"], py + 4000, gate_y + 250, 800)
-    (vss_x, vss_y), = ends["VSS"]
-    via(vss_x, vss_y, MET1, MET3)
-    vwire(MET3, vss_x, vss_y, 47700, 500)
-    (a_x, vdd_y), (b_x, _) = ends["VDD"]
+    for vss_x, vss_y, _ in ends["VSS"]:
+        via(vss_x, vss_y, MET1, MET3)
+        vwire(MET3, vss_x, vss_y, 47700, 500)
+    (a_x, vdd_y, _), (b_x, _, _) = ends["VDD"]
     box(MET1, min(a_x, b_x), vdd_y - 500, max(a_x, b_x), vdd_y + 500)
     vdd_x = (a_x + b_x) // 10 * 5
     via(vdd_x, vdd_y, MET1, MET5)
@@ -739,8 +805,8 @@ def trigger(x0, strap_x, field_rc, hold_x):
     via(wires["GATE"], 10000, MET2, MET3)
     hwire(MET2, strap_x, wires["GATE"], 10000, 600)
 
-    # rc to the first stage and up to its plate, on met2 below the segments and met4 over them
-    (rc_x, rc_y), = ends["rc"]
+    # rc to the detector PMOS and up to its plate, on met2 below the segments and met4 over them
+    (rc_x, rc_y, _), = ends["rc"]
     via(rc_x, rc_y, MET1, MET4)
     vwire(MET2, rc_x, 19500, rc_y, 400)
     hwire(MET2, wires["rc"], rc_x, 19500, 400)
@@ -748,14 +814,21 @@ def trigger(x0, strap_x, field_rc, hold_x):
     via(wires["rc"], 19500, MET2, MET3)
     vwire(MET4, rc_x, rc_y, field_rc + 400, 800)
 
-    # hold along met3 under the segments, then up the right side on met4 into the field gap
-    (hold_x0, hold_y0), = ends["hold"]
-    via(hold_x0, hold_y0, MET1, MET3)
-    vwire(MET3, hold_x0, 20800, hold_y0, 500)
+    # n1 up to the pull-down on met3, past the rc wires
+    (n1_x, n1_y, _), = ends["n1"]
+    via(n1_x, n1_y, MET1, MET3)
+    vwire(MET3, wires["n1"], py + 4000, 18750, 800)
+    hwire(MET3, wires["n1"] - 400, n1_x + 250, 18500, 500)
+    vwire(MET3, n1_x, 18250, n1_y, 500)
+
+    # hold along met4 under the segments, then up the right side into the field gap
+    (hold_x0, hold_y0, _), = ends["hold"]
+    via(hold_x0, hold_y0, MET1, MET4)
+    vwire(MET4, hold_x0, 20800, hold_y0, 500)
     side_x = x0 + 47000
-    hwire(MET3, hold_x0 - 250, side_x + 250, 20800, 800)
+    hwire(MET4, hold_x0 - 250, side_x + 400, 20800, 800)
     vwire(MET3, wires["hold"], py + 4000, 21200, 800)
-    via(side_x, 20800, MET3, MET4)
+    via(wires["hold"], 20800, MET3, MET4)
     vwire(MET4, side_x, 20800, 46400, 800)
     hwire(MET4, side_x - 400, hold_x + 400, 46000, 800)
 
@@ -763,9 +836,8 @@ def trigger(x0, strap_x, field_rc, hold_x):
     c4, c3 = (x0 + 49500, 12000), (x0 + 49500, 2400)
     mim(*c4, 25000)
     mim(*c3, 8000)
-    vwire(MET3, wires["n4"], py + 4000, 19550, 800)
-    via(wires["n4"], 19300, MET3, MET4)
-    hwire(MET4, wires["n4"], c4[0] + 1000, 19300, 800)
+    via(wires["n4"], 13000, MET3, MET4)
+    hwire(MET4, wires["n4"], c4[0] + 1000, 13000, 800)
     vwire(MET3, wires["n3"], 1000, ny + 1000, 800)
     via(wires["n3"], 1000, MET3, MET4)
     hwire(MET4, wires["n3"], c3[0] + 500, 1000, 800)
