@@ -90,6 +90,7 @@ Magic recognises the devices from these drawn layers, all matched by LVS.
 |---|---|
 | nfet_01v8 | diff 65/20 under poly 66/20, nsdm 93/44 |
 | pfet_01v8 | diff under poly, psdm 94/20, nwell 64/20 |
+| pfet_01v8_lvt | as pfet_01v8, with lvtn 125/44 over the gate |
 | diode_pd2nw_05v5 | diff, psdm and areaid.diode 81/23 in nwell |
 | diode_pw2nd_05v5 | diff, nsdm and areaid.diode 81/23 outside nwell |
 | res_high_po | poly with poly.res 66/13, rpm 86/20, psdm and npc 95/20; a 0.19 by 2.0 um licon in each head ending at the marker |
@@ -206,14 +207,48 @@ density rules were not run.
 
 ## The trigger drawn
 
-The trigger is drawn as rail_trigger.sp stands in this revision: a 13-segment
-detector (0.69 by 19.8 um segments) to rc with Xc, a 13-segment hold timer to
-hold with Xch and Xn2, the inverter stages Xp1 and Xn1, Xp3 and Xn3, Xp4 and
-Xn4, Xp5 and Xn5, the start-up plates Xc3 and Xc4, and a 5-segment pull-down
-from the clamp gate. The chains and stage sizes are the lists CHAINS, SEGMENT
-and STAGES at the head of the trigger section of the script, so a change to
-rail_trigger.sp is redrawn there. The chains must keep odd segment counts, or
-the routing of their ends moves.
+The trigger is drawn as rail_trigger.sp stands in this revision. Four chains
+of straight segments sit above one row of stages: the 5-segment pull-down from
+the clamp gate, the 13-segment hold timer to hold and the 13-segment detector
+to rc (0.69 by 19.8 um segments), and the 3-segment pull-down of n1 (0.35 by
+17.725 um). The stages run from Xp5 and Xn5 on the left to the detector Xp1 on
+the right, with Xc4 and Xc3 beyond them. The chains and stages are the lists
+CHAINS, STAGES and EXTRA at the head of the trigger section of the script, so
+a change to rail_trigger.sp is redrawn there.
+
+- Every MOS has the fingers the schematic lists. Xn2 has 10 fingers
+  and Xn6 has 6, each 4 um wide. Xn6 sits under Xp5 at the right end of the
+  first stage, and its gate reaches f on met4.
+- Xn3, Xn4, Xp1 and Xp8 are single 8 um fingers, taller than a row. Xp1 and
+  Xp8 reach down into the nfet row with the nwell stepped down under them, and
+  Xn3 and Xn4 reach up with the nwell stepped up round them. Xp3 sits above
+  Xn3 and Xp4 beside Xn4.
+- Xp1 and Xp7 are covered by lvtn (125/44), 0.25 um beyond their diffusion on
+  every side. That covers the 0.18 um Magic grows round a low-Vt gate
+  (lvtn.4b) and the deck's 0.38 um width, and every other gate is at least
+  1.8 um away. Magic extracts both as pfet_01v8_lvt.
+- Magic extracts a 0.35 um segment as the kit's res_high_po_0p35, and LVS
+  compares its length. That model reads 22.5 kohm at l 19.8 at tt, against
+  20.2 kohm for the generic res_high_po at w 0.35, so the schematic lists Xd1
+  to Xd3 as res_high_po_0p35 at l 17.725 (20.2 kohm at tt). The two models
+  differ by up to 3 % at the high and low resistor corners.
+- Each chain carries one rpm and psdm box over all its segments, because
+  0.35 um segments at the 1.4 um pitch leave 0.13 um gaps between their own.
+- hold runs on met4 under the segments, n1 runs up to its chain on met3, and
+  n4 reaches Xc4 on met4 across the row.
+- Each chain starts on the side CHAINS gives it and ends on the side its count
+  sets. The script stops if a free end is not on the side its wiring expects.
+
+The figures below are from the extracted core of this revision.
+
+| Run | Result | Schematic |
+|---|---|---|
+| `make layout && signoff run signoff/umbgate_core.toml --only drc,lvs` | DRC zero errors in both decks, LVS matched | |
+| `signoff sim signoff/umbgate_core.toml ramp --corner tt --out build/t1` | vgate_max_v 0.0154 V (limit 0.3 V) | |
+| the same at `--corner ss_hot --out build/t1_ss_hot` | vgate_max_v 0.0697 V | |
+| `signoff sim signoff/umbgate.toml tlp_powered tlp leakage --corner tt --out build/t2` | powered +4.13 V, unpowered +4.09 V and -5.11 V, iclamp 0.0053 uA | +4.19 V, +4.09 V, -5.11 V |
+
+The pulse rows still miss their 3.6 V limit, on the level's diode estimates.
 
 ## Not drawn
 
