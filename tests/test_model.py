@@ -284,7 +284,7 @@ def test_schematic_core_reads_every_part():
     assert [device.nodes for device in core.m1] == [("cascode", "gate", "source", "vss")]
     assert "nf=160" in core.m1[0].parameters
     assert [device.nodes for device in core.m2] == [("drain", "casg", "cascode", "vss")]
-    assert (len(core.dp), len(core.dn), len(core.cb), len(core.decap)) == (14, 10, 1, 8)
+    assert (len(core.dp), len(core.dn), len(core.cb), len(core.decap)) == (28, 21, 1, 8)
     assert core.rb.nodes == ("biassw", "gate", "vss")
     passives = model_bench.read_passives(cells)
     assert {role: len(devices) for role, devices in passives.items()} == \
