@@ -5,7 +5,10 @@ The plan was read for faults before any circuit existed (findings R1 to
 R13), and a second reading of the plan added two cases (D1 and D2). The
 first cut was then read with its figures in hand (F1 to F7), and the plan for
 the drawn core, the model and the test-mode level was read again (G1 to G5).
-Deriving the production limits found one more (P1). Each finding below is kept with the failing case that showed it, how serious it
+Deriving the production limits found one more (P1). A review of the built
+design (H1 to H12) is being closed in parts: the protection's findings H7,
+H8, H11 and H12 are below, and H1 to H6, H9 and H10 are still open. Each
+finding below is kept with the failing case that showed it, how serious it
 is, what we changed, and the test or run that now covers it. Severity is *serious* where a row of the
 specification would be missed, and *minor* where a figure reads a little off.
 
@@ -273,3 +276,71 @@ specification would be missed, and *minor* where a figure reads a little off.
        the replica bin alone.
      - ``make test-limits``, which counts the mismatch samples that each
        screen passes (doc/test_limits.md, doc/test_procedure.md).
+   * - H7
+     - +0.5 A at ss_cold with the level's diode and rail estimates taken at
+       the kit's high-corner contact and sheet figures (Rdp 2.13, Rdn 4.90,
+       rails 0.355 and 0.373 ohm) in place of the fixed 1.5, 4.3 and 0.2 ohm:
+       the pad reached 3.73 V on the extracted core. Once the estimates also
+       held the RC extraction's wiring (H12, Rdp 3.5, Rdn 8.6 ohm), the pulse
+       read +4.09 V and -5.11 V at tt.
+     - serious
+     - The estimates take the high-corner figures at every corner, and the
+       margin comes back from the layout: 28 Dp and 21 Dn stripes in place of
+       14 and 10, two-cut via stacks every 2 um on every tie stripe, five
+       met4 and met5 tie fingers, and a 4500 um clamp (1.5 times the width).
+       The tie stripes keep one licon column: Magic links a diode to its ties
+       through the well over their centre spacing, so a tie wide enough for
+       two columns costs more in the well than its licons save. The level
+       now holds Rdp 2.0, Rdn 4.35, Rbus_vdd 0.15 and Rbus_vss 0.1 ohm.
+     - The tlp rows at every corner on the extracted core with those
+       estimates: worst +3.39 V and -3.26 V at ss_cold in the clean-clone CI
+       run of b343b8d (doc/esd_sizing.md).
+   * - H8
+     - +0.5 A on the pad at tt with VDD held at 1.8 V through 10 ohm: the pad
+       reached 7.55 V and the clamp gate stayed at 0.014 V, because the RC
+       node starts at VDD and the detector tripped at 0.37 of VDD.
+     - serious
+     - A detector that senses the rise of VDD rather than its level: a
+       low-Vt PMOS (8/0.5 um) from VDD, gated by the RC node, against 60 kohm
+       of res_high_po, fires once VDD runs about 0.4 V ahead of the node,
+       and a buffer drives a 40 um discharge of the hold plate and a 24 um
+       pull-down of the chain's last input. The clamp now fires with the
+       supply up, but VDD peaks 0.65 to 1.03 V above its supply first, so
+       the powered positive row misses at four of the five corners after
+       three recorded attempts (doc/failures/powered_pulse_*.md). It is listed in
+       signoff/pending with its best figure, and the datasheet states what
+       the protection does powered.
+     - The tlp_powered bench (VDD at the corner supply through 10 ohm,
+       +0.5 A and -0.5 A) at every corner with its own rows: +3.60 to
+       +4.15 V (worst ff_cold) and at most -3.26 V in the CI run of b343b8d; the ramp and leakage
+       rows at every corner (0.067 V at ss_hot, 0.545 uA at ff_hot).
+   * - H11
+     - The tlp bench at ss_cold: open-circuit levels of 28 V and -26.5 V
+       through 50 ohm, set for a 3.0 V and a 1.5 V pad, delivered 0.495 A and
+       0.468 A, so the rows were judged below 0.5 A.
+     - serious
+     - Both levels are 28.8 V, which drives at least 0.5 A into any pad below
+       3.8 V in either polarity. Own rows tlp_drive_positive and
+       tlp_drive_negative hold the printed plateau currents at 0.5 A or
+       more, and tlp_powered_drive_positive and tlp_powered_drive_negative
+       do the same in the powered bench (doc/failures/tlp_under_driven.md).
+     - Those four rows at every corner: least 0.508 A in the CI run of
+       b343b8d.
+   * - H12
+     - The tlp bench at ss_cold on the core extracted with resistance, with
+       only the well spreading left in the level (Rdp 0.49, Rdn 2.97 ohm):
+       -0.5 A reached 5.33 V while delivering 0.423 A, +0.5 A 3.76 V. The
+       RC netlist held 6.7 ohm from VSS to Dn's anodes, where the layout
+       script counted about 1.3 ohm (doc/failures/protection_estimates_rc.md).
+     - serious
+     - The ladders are redrawn as in H7, and the level's estimates come from
+       the high-corner RC extraction of the drawn core (the effective
+       resistance from each port to its diode group and the rails') with the
+       well side taken at the larger of Magic's own links and the gap
+       formula. The drawn figures are now 0.889 ohm PAD_P to Dp, 1.097 ohm
+       VDD_ESD to Dp, 0.591 ohm PAD_N to Dn and 3.742 ohm VSS to Dn.
+     - tests/test_protection_estimates.py extracts the core with resistance
+       in CI and fails if an estimate is below its figure. ``make rc-check``
+       runs the replica, noise, sparam and tlp benches on the RC netlist
+       with those estimates taken out: +2.99 V and -2.88 V worst at ss_cold
+       (doc/layout.md, doc/esd_sizing.md).

@@ -11,8 +11,9 @@ tester with no RF instrument screens each die through the supply current, the
 replica current and the leakage with the LNA off. The datasheet is
 doc/datasheet.md and the production test procedure doc/test_procedure.md.
 
-The protection is an externally triggered clamp: an RC detector, a hold timer
-and a chain of inverters decide when a wide nfet_01v8 rail clamp conducts. A
+The protection is an externally triggered clamp: an RC detector with a
+low-Vt sensor that fires on VDD running ahead of its RC node, a hold timer and
+a chain of inverters decide when a wide nfet_01v8 rail clamp conducts. A
 positive pulse on the pad flows through the p+/n-well diodes into VDD and
 through the clamp to VSS, a negative one from VSS through the n+/p-well
 diodes. The blocks inside the dashed box are drawn as one core, umbgate_core,
@@ -21,19 +22,19 @@ mux stay schematic in the level above.
 
 ```
  chip VDD ----+---------------------------+----------------------- Ld 3 nH (Q 8) --+
-              | 0.2 ohm                    |                                        |
+              | 0.15 ohm                   |                                        |
   +- - - - - -|- - - - - - - - - umbgate_core (drawn) - - - - - - - - - - - - - - -|- - +
   |        VDD_ESD                        VDD                                      DRAIN |
   |           |                            |                                        |    |
-  |          Dp  14 stripes      rail_trigger -> rail_clamp, supply_decap       M2 (CASG)|
+  |          Dp  28 stripes      rail_trigger -> rail_clamp, supply_decap       M2 (CASG)|
   |           |                            |                                        |    |
-  |         PAD_P         Dn 10 stripes   VSS ---- every body, ties, Dn, clamp   cascode |
+  |         PAD_P         Dn 21 stripes   VSS ---- every body, ties, Dn, clamp   cascode |
   |           |            |                                                        |    |
   |           |          PAD_N                                               GATE - M1   |
   |           |            |                bias_mirror: Md, Mdc, VCAS,            |     |
   |           |            |                replica Mr, Mrc -> TEST             SOURCE   |
   +- - - - - -|- - - - - - | - - - - - - - - - - - - - - - - - - - - - - - - - - -|- - - +
-           1.5 ohm      4.3 ohm       VSS -- 0.2 ohm -- chip VSS        Ls 0.5 nH to core VSS
+           2.0 ohm      4.35 ohm      VSS -- 0.1 ohm -- chip VSS        Ls 0.5 nH to core VSS
               +---- PAD ---+-- Lg 8 nH -- Cdc -- Rgate 1 ohm -- GATE
                      |
              50 ohm source, 35 fF pad metal          C1, C2 divider from DRAIN -- RFOUT (50 ohm)
@@ -44,72 +45,100 @@ mux stay schematic in the level above.
 ## Results
 
 The figures below come from the whole sign-off run in a fresh clone with an
-empty HOME (`.ci/run`, which runs `make check`) of revision b625f2e (later
-revisions change documents only), with the
+empty HOME (`.ci/run`, which runs `make check`) of revision b343b8d (later
+revisions change documents, the wording of signoff/pending and the time-outs
+of two runs outside CI only), with the
 core extracted from its layout (capacitance only, Magic) and the coils, the
 DC block, the divider and the test mux on the schematic. signoff prints these
 rows as "met on the schematic" because those cells are not drawn. A row's
 worst figure is over the five corners (tt, ss_cold, ss_hot, ff_hot, ff_cold)
-unless the row names fewer. The run took 1237 s on 8 cores: 41 s of unit
-tests and 1195 s for both sign-off configurations, a little over the plan's
-20 minutes and inside its 30. The umbgate configuration's rows took 860 s, of
-which the testmode bench at ff_cold, the slowest corner of the decoder's
-transient in transistors, took 10.9 minutes (the other corners 4.4 to 5.5).
+unless the row names fewer. The run ended `SIGNOFF PASS` for umbgate_core and
+`SIGNOFF OPEN` for umbgate, whose two missed rows are listed in
+signoff/pending, and exited 0. It took 3674 s on 8 cores: 135 s of unit tests
+and 3537 s for both sign-off configurations, while `make rc-check` ran its
+pulse and S-parameter runs on five of the same cores. That is twice the
+plan's 30 minutes. The umbgate configuration's rows took 2630 s and its
+faults 813 s. The testmode bench at ff_cold took 27 minutes of its 30-minute
+time-out (11 to 13 at the other corners), since the core now holds twice the
+diode stripes; the testmode bench is the one to split before CI time is
+trimmed.
 
 | Row | Limit | Worst | Corner | Status | Source |
 |---|---|---|---|---|---|
-| nf | at most 5.0 dB | 3.06 dB | ss_hot | met | extracted |
-| s21 | at least 11 dB | 11.40 dB | ss_hot | met | extracted |
-| s11 | at most -7 dB | -10.78 dB | ff_hot | met | extracted |
-| s11_10db (stretch) | at most -10 dB | -10.78 dB | ff_hot | met | extracted |
-| stability_k | at least 1 | 3.38 at 5.66 GHz | ff_cold | met | extracted |
-| stability_delta | at most 1 | 0.9943 | ss_hot | met | extracted |
-| iip3 (stretch) | at least -10 dBm | -1.04 dBm | tt only | met | extracted |
-| function_tt | at least 11 dB | 13.16 dB | tt only | met | extracted |
-| function | at least 11 dB | 11.35 dB | ss_hot | met | extracted |
+| nf | at most 5.0 dB | 3.08 dB | ss_hot | met | extracted |
+| s21 | at least 11 dB | 11.60 dB | ss_hot | met | extracted |
+| s11 | at most -7 dB | -14.01 dB | ff_hot | met | extracted |
+| s11_10db (stretch) | at most -10 dB | -14.01 dB | ff_hot | met | extracted |
+| stability_k | at least 1 | 3.59 at 4.38 GHz | ff_cold | met | extracted |
+| stability_delta | at most 1 | 0.9932 | ss_hot | met | extracted |
+| iip3 (stretch) | at least -10 dBm | -1.12 dBm | tt only | met | extracted |
+| function_tt | at least 11 dB | 13.36 dB | tt only | met | extracted |
+| function | at least 11 dB | 11.54 dB | ss_hot | met | extracted |
 | power | at most 12 mW | 5.77 mW | tt only | met | extracted |
-| esd_positive | at most 3.6 V | 3.28 V | ss_cold | met | extracted |
-| esd_negative | at most 3.6 V | 3.11 V | ss_cold | met | extracted |
-| false_trigger | at most 0.3 V | 0.074 V | ss_hot | met | extracted |
-| clamp_leakage | at most 1 uA | 0.28 uA | ff_hot | met | extracted |
-| replica | within +/-15 % | 11.53 % | ss_cold, 3 sigma of 30 samples | met | extracted |
-| model_nf | within +/-0.5 dB | 0.0064 dB | ss_hot | met | model against extracted |
+| esd_positive | at most 3.6 V | 3.39 V | ss_cold | met | extracted, level estimates at the high corner |
+| esd_negative | at most 3.6 V | 3.26 V | ss_cold | met | extracted, level estimates at the high corner |
+| false_trigger | at most 0.3 V | 0.067 V | ss_hot | met | extracted |
+| clamp_leakage | at most 1 uA | 0.545 uA | ff_hot | met | extracted |
+| replica | within +/-15 % | 10.55 % | ss_cold, 3 sigma of 30 samples | met | extracted |
+| model_nf | within +/-0.5 dB | 0.0072 dB | ss_hot | met | model against extracted |
 | logic_bench | at most 0 | 0 failures | tt only | met | Icarus, RTL |
 | logic_reset | at most 0 | 0 unknown | tt only | met | Icarus, RTL |
 | logic_setup | at least 0 ns | 10.27 ns | slow and fast libraries | met | routed decoder |
 | logic_hold | at least 0 ns | 0.109 ns | slow and fast libraries | met | routed decoder |
 | logic_route | at most 0 | 0 | | met | routed decoder |
-| model_noise (own) | at most 5.0 dB | 3.07 dB | ss_hot | met | model |
-| model_s21 (own) | at least 11 dB | 11.34 dB | ss_hot | met | model |
-| model_s11 (own) | at most -7 dB | -11.01 dB | ff_hot | met | model |
+| model_noise (own) | at most 5.0 dB | 3.09 dB | ss_hot | met | model |
+| model_s21 (own) | at least 11 dB | 11.49 dB | ss_hot | met | model |
+| model_s11 (own) | at most -7 dB | -14.52 dB | ff_hot | met | model |
+| tlp_drive_positive (own) | at least 0.5 A | 0.509 A | ss_cold | met | extracted |
+| tlp_drive_negative (own) | at least 0.5 A | 0.511 A | ss_cold | met | extracted |
+| esd_powered_positive (own) | at most 3.6 V | 4.15 V | ff_cold | missed at four corners, listed in signoff/pending | extracted |
+| esd_powered_negative (own) | at most 3.6 V | 3.26 V | ff_cold | met | extracted |
+| tlp_powered_drive_positive (own) | at least 0.5 A | 0.508 A | ss_cold | met | extracted |
+| tlp_powered_drive_negative (own) | at least 0.5 A | 0.511 A | ss_cold | met | extracted |
 | testmode_modes (own) | at most 0 | 0 | every corner | met | extracted, decoder as transistors |
-| testmode_replica (own) | within +/-15 % | +1.61 % | ss_cold | met | extracted, decoder as transistors |
-| testmode_lna_off (own) | at most 500 uA | 233.9 uA | ff_hot | met | extracted, decoder as transistors |
-| testmode_off_leakage (own) | at most 1 uA | 0.367 uA | ff_hot | met | extracted, decoder as transistors |
-| testmode_pad_leakage (own) | within +/-100 nA | -0.374 nA | ss_hot | met | extracted, decoder as transistors |
-| testmode_lna_back (own) | 2.7 to 3.3 mA | 2.944 mA | ss_cold | met | extracted, decoder as transistors |
-| pad_capacitance (own) | at most 250 fF | 404 fF | ss_hot | missed, listed in signoff/pending | extracted |
-| false_trigger, core alone (umbgate_core) | at most 0.3 V | 0.074 V | ss_hot | met | extracted |
+| testmode_replica (own) | within +/-15 % | +1.60 % | ss_cold | met | extracted, decoder as transistors |
+| testmode_lna_off (own) | at most 500 uA | 234.2 uA | ff_hot | met | extracted, decoder as transistors |
+| testmode_off_leakage (own) | at most 1 uA | 0.632 uA | ff_hot | met | extracted, decoder as transistors |
+| testmode_pad_leakage (own) | within +/-100 nA | +0.90 nA | ff_hot | met | extracted, decoder as transistors |
+| testmode_lna_back (own) | 2.7 to 3.3 mA | 2.945 mA | ss_cold | met | extracted, decoder as transistors |
+| pad_capacitance (own) | at most 250 fF | 708 fF | ss_hot | missed, listed in signoff/pending | extracted |
+| false_trigger, core alone (umbgate_core) | at most 0.3 V | 0.067 V | ss_hot | met | extracted |
+
+The pulse rows are judged at a true 0.5 A (the drive rows hold the plateau
+current) with the level's diode and rail estimates (Rdp 2.0, Rdn 4.35,
+Rbus_vdd 0.15, Rbus_vss 0.1 ohm) at or above the core's RC extraction at the
+kit's high-resistance corner. tests/test_protection_estimates.py extracts
+the core that way in CI and fails if an estimate falls below its figure
+(doc/esd_sizing.md).
 
 Three planted faults in signoff/umbgate.toml are caught: Mrc's gate on VDD
-(schematic and layout) by the replica row, the cascode bypass plates drawn
-3 by 3 um by the model's S21 row, and a decoder whose count of new bits is not
-restarted by a match by the decoder bench. signoff/umbgate_core.toml passed
-whole (`SIGNOFF PASS`): zero errors in KLayout's and Magic's DRC, LVS matched
-(114 devices, 14 ports, as the LVS report counts them), its ramp row at five
-corners, and the layout fault caught by LVS. The core is 29,425 um2 (223.6 by
-131.6 um).
+(schematic and layout) by the replica row (27.4 % at ff_cold), the cascode
+bypass plates drawn 3 by 3 um by the model's S21 row (7.53 dB at ss_hot), and
+a decoder whose count of new bits is not restarted by a match by the decoder
+bench (484 failures). signoff/umbgate_core.toml passed whole
+(`SIGNOFF PASS`): zero errors in KLayout's and Magic's DRC, LVS matched (151
+devices, 14 ports, as the LVS report counts them), its ramp row at five
+corners, and the layout fault caught by LVS. The core is 34,238 um2 (260.1
+by 131.6 um).
 
 ![Core layout](doc/umbgate_core_layout.png)
 
-The pad capacitance misses the project's own 250 fF budget. The diodes are
-sized by contact count for the pulse rows, and their li and tie contacts
-beside every stripe cost about 180 fF of wiring (three attempts in
-doc/failures/pad_capacitance_extracted.md). NF and S11 are met with it, but
-S21 at ss_hot has only 0.4 dB of margin on the extracted core. That margin is
-smaller than the replica's 3 sigma, so the replica alone cannot prove the LNA
-bias in production. The test procedure screens the bias with the supply
-current instead (finding P1 in doc/design_review.rst).
+The pad capacitance misses the project's own 250 fF budget by more than
+before: 708 fF at ss_hot, against 404 fF with the earlier ladders. The diode
+ladders were redrawn with twice the stripes and strapped wiring so that the
+pulse rows hold with honest resistances (doc/esd_sizing.md). NF, S21 and S11
+are met with it, and S21 at ss_hot has 0.60 dB of margin on the extracted
+core. That margin is still smaller than the replica's 3 sigma, so the replica
+alone cannot prove the LNA bias in production. The test procedure screens the
+bias with the supply current instead (finding P1 in doc/design_review.rst).
+The receive path is to be retuned around the new pad.
+
+The protection fires with the supply up, but not yet soon enough: with VDD
+held at its corner supply through 10 ohm, +0.5 A takes the pad to 3.60 to
+4.15 V, so the own powered row is met only at ss_hot and is listed in
+signoff/pending after three recorded attempts
+(doc/failures/powered_pulse_*.md). The unpowered pulse rows of the
+specification are met.
 
 The model (umbgate/model.py, doc/model.md) takes every parameter from block
 runs at the corner being judged: M1 and M2 fitted from AC and .noise runs at
@@ -121,16 +150,22 @@ with no route violation. In the test-mode level (circuits/umbgate.sp) the
 synthesised decoder runs as kit cells in transistors with the extracted core,
 entered word by word through 50 ohm drivers at every corner.
 
-Runs outside CI, recorded in doc/: `make replica-300` read 10.2 % (tt),
-11.8 % (ss_cold) and 11.4 % (ff_cold) from 300 samples on the extracted core
-(doc/bias_design.md); `make long-pulse` held the clamp on for at least
-447 ns under a 1 us pulse of +0.5 A at every corner (doc/esd_sizing.md);
-`make crossings` met every row of the specification at the crossing corners
-(doc/crossings.md); `make model-sweep` set the bias window at 2.75 to
-4.94 mA (doc/model.md); and `make test-limits` wrote doc/test_limits.md.
+Runs outside CI, recorded in doc/: `make rc-check` reran the replica,
+noise, sparam and tlp benches on the core extracted with resistance
+(pulse rows +2.99 V and -2.88 V worst at ss_cold, NF 3.26 dB and S21 11.46 dB at ss_hot, and the replica at -17.65 % at tt, which misses its 15 % through the LNA ring's ground and is listed in signoff/pending; doc/layout.md, doc/esd_sizing.md); `make long-pulse`
+{LONG_SUMMARY} (doc/esd_sizing.md). These were run on the layout with the
+redrawn ladders. `make replica-300` read 10.2 % (tt), 11.8 % (ss_cold) and
+11.4 % (ff_cold) from 300 samples on the extracted core
+(doc/bias_design.md); `make crossings` met every row of the specification at
+the crossing corners (doc/crossings.md); `make model-sweep` set the bias
+window at 2.75 to 4.94 mA (doc/model.md); and `make test-limits` wrote
+doc/test_limits.md. Those four were run on the earlier layout (14 Dp and 10
+Dn stripes, a 3000 um clamp, the first trigger) and have not been rerun.
 
-Open items are listed in signoff/pending, which CI prints. Only the project's
-own pad capacitance row remains there.
+Open items are listed in signoff/pending, which CI prints: the project's own
+pad capacitance row, the own powered positive pulse row, the replica on the
+RC extraction (outside CI), and the transmit/receive switch, which is not
+built yet.
 
 ## Running it
 
@@ -168,7 +203,10 @@ checks that timing against the rising edges.
 it to SPICE in build/decoder/. `python3 rtl/tb/run_bench.py` and
 `python3 flow/run_flow.py` run the decoder bench and its flow by hand.
 
-Runs outside CI, recorded in doc/: `make crossings` (doc/crossings.md),
+Runs outside CI, recorded in doc/: `make rc-check` (the short benches on
+the core extracted with resistance; an operating point takes about a minute
+on that netlist, a pulse or an S-parameter sweep about an hour a corner;
+doc/layout.md and doc/esd_sizing.md), `make crossings` (doc/crossings.md),
 `make replica-300` (doc/bias_design.md), `make long-pulse`
 (doc/esd_sizing.md), `make layout-png` (doc/umbgate_core_layout.png),
 `make model-sweep` (doc/model.md and its plots), `make test-limits`
@@ -187,6 +225,6 @@ Runs outside CI, recorded in doc/: `make crossings` (doc/crossings.md),
 | tables/ | gm/ID tables written by `make tables` |
 | signoff/ | the two configurations (umbgate, kind models, and umbgate_core, kind analog), the locked limits and the pending list |
 | layout/ | the gdstk script of the core and the script of its picture |
-| runs/ | configurations for runs outside CI: crossing corners, the long pulse, the model sweep and the test limits |
+| runs/ | configurations for runs outside CI: the RC check, crossing corners, the long pulse, the model sweep and the test limits |
 | tests/ | unit tests, their decks in tests/cases, planted faults in tests/faults |
 | doc/ | design notes, the design review and one note for each design failure |

@@ -11,29 +11,31 @@ everything explicitly. Layer numbers come from the kit's Magic technology
 
 ## Floorplan
 
-The core is 223.6 by 131.6 um (29,425 um2, the area figure of the DRC and LVS
+The core is 260.1 by 131.6 um (34,238 um2, the area figure of the DRC and LVS
 run below). The pad lies to the left of it.
 
-- Dp (14 p+ stripes in one n-well) sits above Dn (10 n+ stripes) at the pad
-  edge. Only li and met1 (0.46 um wide) follow a diode stripe, and its met1
-  runs out at both ends into a pad bus (met1 to met4, 1.4 um) that joins the
-  pad spine on the left (met1 to met5). A tie stripe carries li, a via stack
-  every 1.0 um and a met3 strap. Three met4 and met5 fingers cross the ladder
-  from the tie straps into the tie spine on the right, over the pad's met1
-  alone, so no metal of the pad runs beside a tie strap or over one.
-- The rail clamp sits directly behind the diodes: 600 fingers of 5 um at
-  L 0.15 in six rows, in two groups of three with a substrate tie between them.
-  Each row carries a VDD bar and a VSS bar on met3, met4 straps cross the rows,
-  a met5 plane over the clamp carries VSS, and a met4 and met5 bus above it
-  carries VDD.
-- The trigger sits behind the clamp: its 31 resistor segments above one row of
-  inverter stages, with Xc4 and Xc3 on their right.
+- Dp (28 p+ stripes in one n-well) sits above Dn (21 n+ stripes) at the pad
+  edge. Only li and a 0.23 um met1 pad strap follow a diode stripe, and the
+  strap runs out at both ends into a pad bus (met1 to met4, 1.4 um) that joins
+  the pad spine on the left (met1 to met5). A tie stripe carries li, a
+  two-cut via stack (two mcons, two via1 and two via2 cuts) every 2.0 um and a
+  met3 strap. Five met4 and met5 fingers, 1.6 um wide, cross the ladder from
+  the tie straps into the tie spine on the right, over the pad's met1 alone,
+  so no metal of the pad runs beside a tie strap or over one.
+- The rail clamp sits directly behind the diodes: 900 fingers of 5 um at
+  L 0.15 in six rows of 150, in two groups of three with a substrate tie
+  between them. Each row carries a VDD bar and a VSS bar on met3, met4 straps
+  cross the rows, a met5 plane over the clamp carries VSS, and a met4 and
+  met5 bus above it carries VDD.
+- The trigger sits behind the clamp: its 34 resistor segments above one row
+  of inverter stages, with Xc4 and Xc3 on their right ("The trigger drawn"
+  below).
 - A field of ten 40 by 40 um MIM plates covers the top of the core on one met3
   sheet, the bottom plate of all and VSS. The eight supply_decap plates share
   a met4 sheet (VDD). The trigger's two timing plates (Xc, Xch) sit in the
   middle column above the trigger.
-- The LNA devices sit in their own p+ guard ring on the right, 80 um from the
-  clamp. The VCAS branch (Mv, Mvc, Mpd, Mpo, Rv), Rb and Cb sit beyond the LNA,
+- The LNA devices sit in their own p+ guard ring on the right, beyond the
+  trigger. The VCAS branch (Mv, Mvc, Mpd, Mpo, Rv), Rb and Cb sit beyond the LNA,
   on the side away from the trigger.
 - The core has one VSS. Every p+ ring is joined to the others in met1 along
   the bottom of the core, and the MIM field's met3 reaches down onto the
@@ -102,25 +104,38 @@ each stripe with area 5 um2 and perimeter 40.5 um, as esd_diodes.sp lists.
 
 ## Series resistance
 
-Printed by `make layout`, from the drawn geometry and the kit's Magic
-extraction figures (585 ohm a licon on p+, 185 on n+, 152 on poly, 9.3 an
-mcon, 4.5 a via, 3.41 a via2 or via3, 0.38 a via4; sheets of 12.8 for li,
-0.125 for met1 and met2, 0.047 for met3 and met4, 0.029 for met5, 950 for the
-n-well, 4400 for the p-well and 48.2 for poly, in ohm a square).
+`make layout` prints the series resistances below from the drawn geometry and
+the kit's nominal Magic extraction figures (585 ohm a licon on p+, 185 on n+,
+152 on poly, 9.3 an mcon, 4.5 a via, 3.41 a via2 or via3, 0.38 a via4; sheets
+of 12.8 for li, 0.125 for met1 and met2, 0.047 for met3 and met4, 0.029 for
+met5, 950 for the n-well, 4400 for the p-well and 48.2 for poly, in ohm a
+square), and the well spreading of each diode group at the kit's high corner.
 
-| Figure | Drawn | Level above | Made of |
+These formulas miss most of the drawn diode wiring: Magic links each diode to
+its ties through the well over their centre spacing, and the current runs
+along the tie's li before it leaves it (doc/failures/protection_estimates_rc.md).
+The level's estimates therefore come from the RC extraction at the kit's
+high corner (`python3 -m umbgate.rc_paths`, Magic's ngspice(hrhc) style),
+which tests/test_protection_estimates.py repeats in CI and holds the estimates
+to. Figures of this revision, in ohm:
+
+| Path | Script, nominal | RC extraction, high corner | Level above |
 |---|---|---|---|
-| dp_series_ohm | 1.486 | Rdp 1.5 | 812 p+ licons 0.720, n-well 0.458, 885 n+ tie licons 0.209, PAD_P wiring 0.098 (756 mcons 0.012, stripe met1 0.035, buses and spine) |
-| dn_series_ohm | 4.299 | Rdn 4.3 | 580 n+ licons 0.319, p-well 2.970, 649 p+ tie licons 0.901, PAD_N wiring 0.109 (540 mcons 0.017, stripe met1 0.049, buses and spine) |
-| vdd_esd_bus_ohm | 0.145 | Rbus_vdd 0.2 | Dp tie li to 300 via stacks, met3 straps, fingers and spine to VDD_ESD |
-| vdd_bus_ohm | 0.052 | Rbus_vdd 0.2 | clamp drains to met4 straps, straps, VDD bus to its centre |
-| vss_bus_ohm | 0.190 | Rbus_vss 0.2 | the larger of the clamp sources to the VSS label (0.023) and the Dn ties to it (0.190) |
-| m1_gate_ohm | 0.908 | Rgate 1 | fingers 0.201, 480 poly licons 0.317, gate strips, straps and gate bus |
+| Dp group, PAD_P to VDD_ESD | dp_series_ohm 0.819 | 0.889 + 1.097 (floor 1.987) | Rdp 2.0 |
+| Dn group, PAD_N to VSS | dn_series_ohm 2.137 | 0.591 + 3.742 (floor 4.333) | Rdn 4.35 |
+| VDD to the clamp drains | vdd_bus_ohm 0.045 | 0.130 | Rbus_vdd 0.15 |
+| VSS to the clamp sources | vss_bus_ohm 0.150 | 0.090 | Rbus_vss 0.1 |
+| Dp ties to VDD_ESD | vdd_esd_bus_ohm 0.116 | inside the Dp path | |
+| M1 gate | m1_gate_ohm 0.908 | not read | Rgate 1 |
+| Well spreading, high corner | dp_well_high_ohm 0.325, dn_well_high_ohm 1.414 | Magic's links 0.586 (Dp), 2.234 (Dn) | |
 
-Every figure is at or below its estimate in umbgate_analog. The two VDD
-pieces in series come to 0.197 ohm against the one 0.2 ohm rail estimate.
-Note that Dp, Dn and both rails are within 5 % of their estimates, so any
-change to the ladder wiring must be read against them again.
+The floor of a group is the sum of its two sides, with the well counted at
+the larger of Magic's links and the script's high-corner spreading. Before
+the ladders were redrawn (14 Dp and 10 Dn stripes, single-cut tie stacks
+every 1.0 um, three tie fingers) the same extraction read 1.380 + 2.112 ohm
+for Dp and 0.854 + 7.702 ohm for Dn.
+
+The script's own figures below are still counted as they were.
 
 How the figures are counted:
 - A diode group counts its diode licons, the well as sheet times the 0.27 um
@@ -140,6 +155,12 @@ How the figures are counted:
   contacted at both ends.
 
 ## Wiring capacitance
+
+The table in this section was read on the earlier ladders (14 Dp and 10 Dn
+stripes with single-cut tie stacks), and has not been read again on the
+redrawn ones. On these, the noise bench of the CI run of b343b8d reads the
+pad capacitance besides the gate path at 579 to 708 fF (ss_hot), against 340
+to 404 fF before.
 
 Capacitance-only extraction of the core, read as the sum of the C lines of
 build/extracted/umbgate_core.spice on each net and on each pair, after
@@ -183,27 +204,78 @@ beside them remain.
 
 ## Checks
 
-Run from the repository's root on this revision. Every figure is from the
-drawn or extracted layout.
+From the whole `signoff run signoff/umbgate_core.toml` in a fresh clone of
+revision b343b8d (`.ci/run`), on the layout this script draws. Every figure is
+from the drawn or extracted layout.
 
-| Command | Result |
+| Check | Result |
 |---|---|
-| `make layout && signoff run signoff/umbgate_core.toml --only drc,lvs` | DRC: zero errors in the kit's KLayout deck and in Magic's full rules. LVS: matched. 11 to 14 s each |
-| `signoff extract signoff/umbgate_core.toml umbgate_core` | build/extracted/umbgate_core.spice, 1,061 devices and 239 capacitors |
-| `signoff sim signoff/umbgate_core.toml ramp --corner tt --out build/layout_sim -j 2` | vgate_max_v 0.0166 V (limit 0.3 V) |
-| the same at `--corner ss_hot` | vgate_max_v 0.074 V |
-| `signoff run signoff/umbgate_core.toml --only faults` | the layout fault is caught by LVS, 23 s |
+| DRC | zero errors in the kit's KLayout deck and in Magic's full rules, 22 s |
+| LVS | 151 devices and 14 ports match, 21 s |
+| Extraction (capacitance only) | 4753 fF of wiring |
+| Ramp row, five corners | vgate_max_v 0.0125 to 0.0673 V (ss_hot), limit 0.3 V |
+| Layout fault | caught by LVS, 20 s |
+| Core area | 34,238 um2 |
+
+While drawing, `make layout && signoff run signoff/umbgate_core.toml --only
+drc,lvs` runs the first two in about 40 s.
 
 The layout fault, tests/faults/layout_mirror_tie_via.patch, leaves out the via
 stack that ties the VSS strap of the LNA's centre column to the guard ring.
 Md, Mr and the dummy islands then reach VSS only through the substrate, and
 LVS fails with unmatched nets on their sources.
 
-The whole `signoff run signoff/umbgate_core.toml` then passed in a fresh
-clone of revision 125bae2 (`.ci/run`): DRC, LVS, extraction, the ramp row at
-five corners (worst 0.074 V at ss_hot) and the layout fault. The stability
-sweep on that extraction reads a least K of 3.38 (ff_cold). Antenna and
-density rules were not run.
+The stability sweep of the same run on this extraction reads a least K of
+3.59 (ff_cold). Antenna and density rules were not run.
+
+## RC check
+
+`make rc-check` extracts the core with resistance (Magic, the kit's nominal
+figures; runs/rc_check.toml) and reruns the replica, noise and sparam benches
+at tt and ss_hot and the tlp bench at tt, ss_hot and ss_cold on it, with the
+level's four protection estimates taken out (umbgate/rc_bench.py). The
+figures beside them are from the capacitance-only CI run of b343b8d.
+
+| Bench and figure | Corner | RC extraction | Capacitance only | Row's limit |
+|---|---|---|---|---|
+| replica error_pct (no mismatch) | tt | -17.65 % | +1.04 % (testmode, no mismatch) | within 15 %, missed on RC |
+| replica error_pct (no mismatch) | ss_hot | -15.69 % | +1.20 % (testmode, no mismatch) | within 15 %, missed on RC |
+| replica ilna_ma | tt, ss_hot | 3.653, 3.567 mA | 2.974, 2.969 mA | |
+| noise nf_db | tt | 2.67 dB | 2.48 dB | at most 5.0 dB |
+| noise nf_db | ss_hot | 3.26 dB | 3.08 dB | at most 5.0 dB |
+| noise pad_cap_ff | tt, ss_hot | 646, 708 fF | 645, 708 fF | own 250 fF |
+| sparam s21_db | tt | 13.30 dB | 13.42 dB | at least 11 dB |
+| sparam s21_db | ss_hot | 11.46 dB | 11.60 dB | at least 11 dB |
+| sparam s11_max_db | tt, ss_hot | -14.75, -15.84 dB | -15.89, -17.51 dB | at most -7 dB |
+| sparam k_min | tt, ss_hot | 3.62, 4.22 | 4.32, 5.09 | at least 1 |
+| sparam delta_max | tt, ss_hot | 0.9943, 0.9944 | 0.9931, 0.9932 | at most 1 |
+| sparam ilna_ma | tt, ss_hot | 3.349, 3.298 mA | 2.974, 2.969 mA | |
+| tlp vpad_pos_peak_v | tt, ss_hot, ss_cold | 2.795, 2.719, 2.988 V | 3.196, 3.120, 3.392 V | at most 3.6 V |
+| tlp vpad_neg_peak_v | tt, ss_hot, ss_cold | 2.823, 2.745, 2.880 V | 3.201, 3.124, 3.258 V | at most 3.6 V |
+| tlp ipad_pos_a, ipad_neg_a | ss_cold | 0.517, 0.518 A | 0.509, 0.511 A | at least 0.5 A |
+
+The capacitance-only replica figures are the testmode bench's replica error
+with no mismatch, the nearest CI figure to the RC run's single nominal
+sample; the replica row itself is 3 sigma of 30 samples (10.55 % worst).
+The pulse rows hold on the RC netlist, below the 3.3 V aim at all three
+corners, and 0.31 to 0.40 V below the capacitance-only figures, whose
+estimates stand at the kit's high corner. The noise, S21 and S11 rows move by
+less than their margins. The replica misses its 15 % on the RC netlist, and
+the LNA draws 3.35 to 3.65 mA in place of 3 mA: the LNA guard ring, which
+holds Md's and Mr's sources, reaches VSS through about 47 ohm of met1 (H6 in
+doc/design_review.rst), which the capacitance-only extraction cannot see. It
+is listed in signoff/pending and is fixed in the LNA's second pass, with the
+ground ring tied to the VSS plane.
+
+Run: `make rc-check` on revision b343b8d's layout. Its replica, noise and
+sparam runs went at -j 3 into build/rc_check/rf; the two sparam runs timed
+out there at 30 minutes and were rerun with a 150-minute time-out
+(`signoff sim runs/rc_check.toml sparam --corner tt,ss_hot -j 2 --out
+build/rc_check/sparam`, 46 to 48 minutes a corner while CI shared the
+machine). The tlp runs took 59 to 67 minutes a corner, three at once, with a
+180-minute time-out. The make's own shell was ended after its first step, so
+its exit status was not kept; the tlp step it had started ran to the end, and
+each figure above is read from its run's command.log.
 
 ## The trigger drawn
 
@@ -239,16 +311,10 @@ a change to rail_trigger.sp is redrawn there.
 - Each chain starts on the side CHAINS gives it and ends on the side its count
   sets. The script stops if a free end is not on the side its wiring expects.
 
-The figures below are from the extracted core of this revision.
-
-| Run | Result | Schematic |
-|---|---|---|
-| `make layout && signoff run signoff/umbgate_core.toml --only drc,lvs` | DRC zero errors in both decks, LVS matched | |
-| `signoff sim signoff/umbgate_core.toml ramp --corner tt --out build/t1` | vgate_max_v 0.0154 V (limit 0.3 V) | |
-| the same at `--corner ss_hot --out build/t1_ss_hot` | vgate_max_v 0.0697 V | |
-| `signoff sim signoff/umbgate.toml tlp_powered tlp leakage --corner tt --out build/t2` | powered +4.13 V, unpowered +4.09 V and -5.11 V, iclamp 0.0053 uA | +4.19 V, +4.09 V, -5.11 V |
-
-The pulse rows still miss their 3.6 V limit, on the level's diode estimates.
+With the trigger and the redrawn ladders in one layout, the CI run of
+b343b8d reads the ramp row at 0.0125 to 0.0673 V, the leakage row at 0.545 uA
+(ff_hot) and the powered positive pulse at 3.60 to 4.15 V on the extracted
+core (doc/esd_sizing.md).
 
 ## Not drawn
 

@@ -31,3 +31,16 @@ brought it back to 3.98 V.
 Left open: a 16 um detector PMOS takes about 0.1 V off the powered peak at
 tt (3.65 V with Rdp 2 ohm) for another 0.13 uA at ff_hot. A faster path to
 the clamp gate, past the 1.3 pF start-up plate on n4, is the larger lever.
+
+With the redrawn ladders in the layout (level estimates Rdp 2.0, Rdn 4.35,
+Rbus_vdd 0.15, Rbus_vss 0.1 ohm) and the trigger drawn, the clean-clone CI
+run of revision b343b8d reads on the extracted core:
+
+| Corner | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| Powered peak (V) | 3.872 | 4.064 | 3.599 | 3.654 | 4.149 |
+| Unpowered peak, tlp (V) | 3.196 | 3.392 | 3.120 | 3.024 | 3.303 |
+| VDD peak, powered (V) | 2.652 | 2.649 | 2.516 | 2.625 | 2.779 |
+
+The row is met at ss_hot only. It stays in signoff/pending with these
+figures.

@@ -45,3 +45,10 @@ not added on top of it. On the well side the larger of Magic's own links and
 the gap formula at the high corner counts, so a layout on which Magic's links
 read below the gap formula still gets the formula. The ladders were then
 redrawn to bring the figures down (doc/esd_sizing.md).
+
+Result: with 28 Dp and 21 Dn stripes, two-cut tie stacks every 2 um, five
+tie fingers and a 4500 um clamp, the same script reads Rdp 1.987, Rdn 4.333,
+Rbus_vdd 0.130 and Rbus_vss 0.090 ohm at the high corner, and the level holds
+2.0, 4.35, 0.15 and 0.1 ohm. The clean-clone CI run of revision b343b8d
+reads the pulse rows at +3.39 V and -3.26 V worst (ss_cold) on the
+capacitance-only extraction with those estimates.
