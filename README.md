@@ -150,17 +150,21 @@ with no route violation. In the test-mode level (circuits/umbgate.sp) the
 synthesised decoder runs as kit cells in transistors with the extracted core,
 entered word by word through 50 ohm drivers at every corner.
 
-Runs outside CI, recorded in doc/: `make rc-check` reran the replica,
-noise, sparam and tlp benches on the core extracted with resistance
-(pulse rows +2.99 V and -2.88 V worst at ss_cold, NF 3.26 dB and S21 11.46 dB at ss_hot, and the replica at -17.65 % at tt, which misses its 15 % through the LNA ring's ground and is listed in signoff/pending; doc/layout.md, doc/esd_sizing.md); `make long-pulse`
-{LONG_SUMMARY} (doc/esd_sizing.md). These were run on the layout with the
-redrawn ladders. `make replica-300` read 10.2 % (tt), 11.8 % (ss_cold) and
-11.4 % (ff_cold) from 300 samples on the extracted core
-(doc/bias_design.md); `make crossings` met every row of the specification at
-the crossing corners (doc/crossings.md); `make model-sweep` set the bias
-window at 2.75 to 4.94 mA (doc/model.md); and `make test-limits` wrote
-doc/test_limits.md. Those four were run on the earlier layout (14 Dp and 10
-Dn stripes, a 3000 um clamp, the first trigger) and have not been rerun.
+Runs outside CI, recorded in doc/: `make rc-check` reran the replica, noise,
+sparam and tlp benches on the core extracted with resistance (pulse rows +2.99
+V and -2.88 V worst at ss_cold, NF 3.26 dB and S21 11.46 dB at ss_hot, and the
+replica at -17.65 % at tt, which misses its 15 % through the LNA ring's ground
+and is listed in signoff/pending; doc/layout.md, doc/esd_sizing.md); `make
+long-pulse` held the clamp on through the whole 1 us pulse of +0.5 A at every
+corner, with the pad under 3.6 V for at least 522.9 ns (ff_cold)
+(doc/esd_sizing.md). These were run on the layout with the redrawn ladders.
+`make replica-300` read 10.2 % (tt), 11.8 % (ss_cold) and 11.4 % (ff_cold)
+from 300 samples on the extracted core (doc/bias_design.md); `make crossings`
+met every row of the specification at the crossing corners (doc/crossings.md);
+`make model-sweep` set the bias window at 2.75 to 4.94 mA (doc/model.md); and
+`make test-limits` wrote doc/test_limits.md. Those four were run on the
+earlier layout (14 Dp and 10 Dn stripes, a 3000 um clamp, the first trigger)
+and have not been rerun.
 
 Open items are listed in signoff/pending, which CI prints: the project's own
 pad capacitance row, the own powered positive pulse row, the replica on the

@@ -118,7 +118,8 @@ row from the runs named in their section, on the earlier layout.
 | Clamp gate during a 10 us ramp to 1.98 V | 0.012 | 0.019 | 0.067 | V | at most 0.3 | extracted |
 | Trigger time constant | 0.326 | 0.433 | 0.558 | us | | extracted |
 | Clamp and trigger leakage, IREF at 0 | 0.0018 | 0.0076 | 0.545 | uA | at most 1 | extracted |
-| Clamp on-time under a 1 us pulse of +0.5 A | 446.8 | | | ns | own, at least 240 | extracted, `make long-pulse` |
+| Clamp on-time under a 1 us pulse of +0.5 A | 1007.9 | 1008.1 | 1008.3 | ns | own, at least 240; the whole pulse | extracted, `make long-pulse` |
+| Time the pad stays under 3.6 V in that pulse | 522.9 | 658.7 | 1010 | ns | | extracted, `make long-pulse` |
 
 ### Replica and model
 

@@ -213,24 +213,28 @@ comes up, and that inverter's output needs no plate.
 The long-pulse bench (benches/tlp_long.sp) holds +0.5 A for 1 us from the tlp
 bench's 50 ohm line and prints how long the clamp gate stays above VDD/2
 (`make long-pulse`, which runs `signoff sim runs/long_pulse.toml tlp_long` at
-the five corners). The figures below are from that run on the extracted core,
-with the bench's `abstol=1e-7` (failures/tlp_timestep.md). The whole run took
-8.5 minutes on five cores.
+the five corners). The figures below are from the layout of revision
+b343b8d, on the extracted core with the level's high-corner estimates: the
+target's command at -j 3 for tt, ss_cold and ss_hot (59 to 68 minutes a
+corner, three at once), and `signoff sim runs/long_pulse.toml tlp_long
+--corner ff_hot,ff_cold -j 2 --out build/long_pulse_ff` for the other two
+(about 70 minutes each). The first run was ended once its three corners had
+printed, so that the fast corners did not run twice.
 
-| Corner | clamp_on_ns | pad_held_ns | Pad peak in the first 240 ns |
-|---|---|---|---|
-| tt | 622.5 | 572.9 | 3.110 V |
-| ss_cold | 834.9 | 833.8 | 3.285 V |
-| ss_hot | 770.0 | 678.1 | 3.058 V |
-| ff_hot | 446.8 | 432.8 | 2.949 V |
-| ff_cold | 533.3 | 532.9 | 3.142 V |
+| Corner | clamp_on_ns | Released within the pulse | pad_held_ns | Pad peak in the first 240 ns |
+|---|---|---|---|---|
+| tt | 1008.1 | no | 658.7 | 3.196 V |
+| ss_cold | 1007.9 | no | 764.2 | 3.392 V |
+| ss_hot | 1008.2 | no | 838.0 | 3.120 V |
+| ff_hot | 1008.3 | no | 1010 (never over 3.6 V) | 3.024 V |
+| ff_cold | 1007.9 | for a moment, near the end | 522.9 | 3.303 V |
 
-The clamp stays on at least 446.8 ns (ff_hot), so at every corner it holds
-well past twice the tlp pulse. pad_held_ns is the time until the pad passes
-3.6 V, which VDD reaches soon after the gate starts to sag. On the schematic,
-before the layout key was added and without the tolerance, the three corners
-that finished read 712.8 ns (ss_hot), 414.5 ns (ff_hot) and 484.3 ns
-(ff_cold).
+With the low-Vt sensor and the 40 um plate discharge the clamp now stays on
+for the whole 1 us pulse at every corner, where the first trigger let go after
+446.8 ns at ff_hot. clamp_on_ns is therefore a lower bound. pad_held_ns is
+the time until the pad passes 3.6 V, counted from the clamp turning on; the
+gate sags as the timer plate refills, and the pad passes 3.6 V after 522.9 ns
+at ff_cold, more than twice the tlp pulse, while the clamp is still on.
 
 ## Supply decap
 
