@@ -5,9 +5,9 @@
 .include wire_loads.sp
 
 .param f_rf=2.44e9
-.param lg_h=8n lg_q=15
+.param lg_h=7.75n lg_q=15
 .param ls_h=0.5n ls_q=15
-.param ld_h=3n ld_q=8
+.param ld_h=3.9n ld_q=8
 .param two_pi=6.283185307
 .param rlg={two_pi*f_rf*lg_h/lg_q} rls={two_pi*f_rf*ls_h/ls_q} rld={two_pi*f_rf*ld_h/ld_q}
 

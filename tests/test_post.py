@@ -46,9 +46,10 @@ def figures(result):
 @pytest.mark.parametrize("loss_db", [3, 6])
 def test_sparam_of_a_matched_attenuator(tmp_path, loss_db):
     values = figures(post("post_sparam", simulate(f"sparam_attenuator_{loss_db}db.sp", tmp_path)))
-    assert set(values) == {"s21_db", "s11_max_db", "k_min", "delta_max", "k_min_freq_ghz", "s22_db"}
+    assert set(values) == {"s21_db", "s21_min_db", "s11_max_db", "k_min", "delta_max", "k_min_freq_ghz", "s22_db"}
     assert 0.1 <= values["k_min_freq_ghz"] <= 30
     assert values["s21_db"] == pytest.approx(-loss_db, abs=0.01)
+    assert values["s21_min_db"] == pytest.approx(-loss_db, abs=0.01)
     assert values["s11_max_db"] < -60
     assert values["s22_db"] < -60
 

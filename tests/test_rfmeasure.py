@@ -118,6 +118,24 @@ def test_s_max_db_interpolates_the_band_edge():
     assert rfmeasure.s_max_db(freq, s11, 2.40e9, 2.48e9) == pytest.approx(-4 - 16 * (0.10 / 0.12))
 
 
+@pytest.mark.parametrize("values", [(11.0, 13.0), (13.0, 11.0)])
+def test_s_min_db_takes_the_least_gain_of_the_band(values):
+    freq = np.array([2.30e9, 2.40e9, 2.44e9, 2.48e9, 2.60e9])
+    s21_db = np.array([5.0, values[0], 14.0, values[1], 6.0])
+    s21 = 10 ** (s21_db / 20) * np.exp(1j * np.array([0.3, 1.0, -2.0, 0.5, 2.5]))
+    assert rfmeasure.s_min_db(freq, s21, 2.40e9, 2.48e9) == pytest.approx(11.0)
+    assert rfmeasure.s_max_db(freq, s21, 2.40e9, 2.48e9) == pytest.approx(14.0)
+
+
+def test_s_min_db_interpolates_the_band_edge():
+    freq = np.array([2.30e9, 2.42e9, 2.50e9])
+    s21 = 10 ** (np.array([4.0, 16.0, 16.0]) / 20)
+    # 4 dB at 2.30 GHz and 16 dB at 2.42 GHz give 14 dB at 2.40 GHz
+    assert rfmeasure.s_min_db(freq, s21, 2.40e9, 2.48e9) == pytest.approx(4 + 12 * (0.10 / 0.12))
+    with pytest.raises(MeasureError, match="does not cover"):
+        rfmeasure.s_min_db(freq, s21, 2.20e9, 2.48e9)
+
+
 def test_exact_match_reads_as_a_number():
     freq = np.array([2.40e9, 2.48e9])
     assert rfmeasure.s_max_db(freq, np.zeros(2), 2.40e9, 2.48e9) == pytest.approx(-300.0)

@@ -16,6 +16,7 @@ def main():
 
     rfmeasure.print_figures({
         "s21_db": rfmeasure.s_db(freq, s21, F_RF),
+        "s21_min_db": rfmeasure.s_min_db(freq, s21, *BAND),
         "s11_max_db": rfmeasure.s_max_db(freq, s11, *BAND),
         "k_min": rfmeasure.k_min(freq, s, *STABILITY_BAND),
         "delta_max": rfmeasure.delta_max(freq, s, *STABILITY_BAND),

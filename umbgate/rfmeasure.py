@@ -156,13 +156,23 @@ def s_db(freq, sij, frequency):
     return float(value_at(freq, db20(sij), frequency))
 
 
-def s_max_db(freq, sij, low, high):
-    """Worst magnitude in dB over a band, band edges interpolated."""
+def _band_db(freq, sij, low, high):
+    """Magnitudes in dB on the grid inside a band and at its interpolated edges."""
     inside = band(freq, low, high)
     candidates = list(db20(np.asarray(sij)[inside]))
     candidates.append(s_db(freq, sij, low))
     candidates.append(s_db(freq, sij, high))
-    return float(max(candidates))
+    return candidates
+
+
+def s_max_db(freq, sij, low, high):
+    """Largest magnitude in dB over a band (the worst reflection)."""
+    return float(max(_band_db(freq, sij, low, high)))
+
+
+def s_min_db(freq, sij, low, high):
+    """Smallest magnitude in dB over a band (the worst gain)."""
+    return float(min(_band_db(freq, sij, low, high)))
 
 
 # NOISE
