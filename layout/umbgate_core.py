@@ -1,4 +1,5 @@
 import collections
+import math
 import os
 import sys
 
@@ -37,16 +38,17 @@ def box(layer, x0, y0, x1, y1):
     top.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000), layer=layer[0], datatype=layer[1]))
 
 
+def fit(low, high, size, space):
+    """How many cuts fit between low and high, and where the first starts."""
+    n = (high - low - size) // (size + space) + 1
+    return n, low + (high - low - n * size - (n - 1) * space) // 10 * 5
+
+
 def cuts(layer, x0, y0, x1, y1, size, space):
     """Cuts centred in a window, as many as fit."""
-    count = []
-    for low, high in ((x0, x1), (y0, y1)):
-        n = (high - low - size) // (size + space) + 1
-        if n < 1:
-            raise ValueError(f"no room for a {layer} cut in {x0} {y0} {x1} {y1}")
-        start = low + (high - low - n * size - (n - 1) * space) // 10 * 5
-        count.append((n, start))
-    (nx, sx), (ny, sy) = count
+    (nx, sx), (ny, sy) = fit(x0, x1, size, space), fit(y0, y1, size, space)
+    if nx < 1 or ny < 1:
+        raise ValueError(f"no room for a {layer} cut in {x0} {y0} {x1} {y1}")
     for i in range(nx):
         for j in range(ny):
             x, y = sx + i * (size + space), sy + j * (size + space)
@@ -479,13 +481,25 @@ def lna(x0, y0):
         cuts(VIA4, xs0 + 190, x_bar[0] + 190, xs1 - 190, x_bar[1] - 190, 800, 800)
     box(MET5, x0 - 1500, drain_bus[0], rx1 + 1500, drain_bus[1])
 
-    # centre column straps: VSS down to the ring, Md and Mr drains up to Mdc and Mrc, TEST up
+    # centre column straps: Md and Mr drains up to Mdc and Mrc, TEST up
     ring_low = gate_bus[0] - 1500
-    strap(cx0 + 200, cx0 + 1400, ring_low, m1_top, [m1[r][1]["bars"]["VSS"] for r in range(4)])
+    top = drain_bus[1] + 3000
     strap(cx0 + 1800, cx0 + 3000, y0 + row, m2y + 2000, [m1[1][1]["bars"]["rd"], m2[0][1]["bars"]["rd"]])
     strap(cx0 + 3400, cx0 + 4400, y0 + 2 * row, m2y + row + 2000, [m1[2][1]["bars"]["rep"], m2[1][1]["bars"]["rep"]])
-    strap(cx0 + 1800, cx0 + 3000, m2y + row, drain_bus[1] + 3000, [m2[1][1]["bars"]["TEST"]])
-    via(cx0 + 800, ring_low + 205, MET1, MET4)
+    strap(cx0 + 1800, cx0 + 3000, m2y + row, top, [m2[1][1]["bars"]["TEST"]])
+
+    # VSS trunk of the centre column, out over the left gap and up past the ring to the MIM field's
+    # met3. Md's and Mr's source bars grow into the space above their islands for more via3.
+    trunk = (cx0 - 1700, y0, cx0 + 1400, top + 2700)
+    box(MET4, *trunk)
+    trunk_cuts = {}
+    for r in range(4):
+        low, high = m1[r][1]["bars"]["VSS"]
+        high += 750
+        box(MET3, cx0 - 100, low, m1[r][1]["x1"] + 100, high)
+        trunk_cuts[r] = cuts(VIA3, cx0 - 10, low + 90, trunk[2] - 90, high - 90, 200, 200)
+    tie = (cx0 - 200, drain_bus[1] + 300, trunk[2], trunk[3])
+    stack(*tie, MET3, MET4)
 
     # M1 gate: strips out to met3 straps at both ends, joined by the gate bus below the array
     ends = (x0 - 1500, rx1 + 1500)
@@ -542,7 +556,6 @@ def lna(x0, y0):
 
     # substrate ties: a ring round both arrays and a stripe down each gap
     left, right = x0 - 3100, rx1 + 3100
-    top = drain_bus[1] + 3000
     ring(left, ring_low, right, top)
     for x in (cx0 - gap // 2, rx0 - gap // 2):
         box(TAP, x - 200, ring_low, x + 200, top)
@@ -554,7 +567,8 @@ def lna(x0, y0):
     return {"box": (left, ring_low, right, top), "gate_bus": gate_bus, "source_bus": source_bus, "drain_bus": drain_bus,
             "cascode": ((left_x + right_x) // 2, sum(x_bar) // 2), "rep_drain": (cx0 + 3900, y0 + 2 * row + 3000),
             "casg": (ends2[0], casg_y), "iref_x": iref_x, "mrg_x": mrg_x, "vcas_x": vcas_x, "test_x": cx0 + 2400, "ends": ends,
-            "feed": feed}
+            "feed": feed, "trunk": trunk, "tie": tie, "md_cuts": trunk_cuts[1],
+            "md_bar": sum(m1[1][1]["bars"]["VSS"]) // 2, "pillar": (cx0 - 200, rx0 - gap + 600 - 800)}
 
 
 # VCAS BRANCH, RB AND CB
@@ -633,7 +647,8 @@ def vcas_branch(x0, y0, gate_y):
     stack(vdd_x - 800, py + 2200, vdd_x + 800, py + 3900, MET3, MET5)
     stack(vdd_x - 800, nring[3] - 1600, vdd_x + 800, nring[3], MET1, MET5)
     return {"box": (x0, y0, nring[2] + 180, nring[3] + 180), "vdd_x": vdd_x, "vdd_y": py + 2200,
-            "biassw": biassw, "vcas_x": vcas_x, "iref_x": iref_x}
+            "biassw": biassw, "vcas_x": vcas_x, "iref_x": iref_x, "mv_bar": (mv[0][1] - 200, ny, mv[2][1] + 200, ny + 850),
+            "cb_met3": (cb[0] - 140, cb[1] - 140, cb[0] + 20140, cb[1] + 20140)}
 
 
 # RAIL TRIGGER
@@ -887,7 +902,8 @@ def field(x0, y0, columns, trigger_column):
     hold_x, hold_y = trigger + SIDE + 1400, y0 + SIDE + MIM_GAP + 20000
     box(MET4, trigger + SIDE - 400, hold_y - 400, hold_x + 400, hold_y + 400)
     vwire(MET4, hold_x, y0 - 2400, hold_y, 800)
-    return {"rc": y0 + 200, "hold_x": hold_x, "right": (right[0] + 200, right[-1] + SIDE - 200)}
+    return {"rc": y0 + 200, "hold_x": hold_x, "right": (right[0] + 200, right[-1] + SIDE - 200),
+            "sheet": (x0 - 500, y0 - 500, x1 + 500, y1 + 500)}
 
 
 # SERIES RESISTANCE
@@ -945,7 +961,26 @@ def clamp_side(found, net):
     return CONTACT[MCON] / counts["mcon"] + CONTACT[VIA1] / counts["via1"] + CONTACT[VIA2] / counts["via2"] + CONTACT[VIA3] / counts["via3"]
 
 
-def report(dp, dn, cl, ln, bar_length):
+def lna_ground(ln, cl, field_sheet, drop, pillar):
+    """Md's source bar up the trunk and pillar into the field's met3, across it to the drop onto the clamp's
+    top VSS bar, and through the clamp's straps and plane to the VSS label."""
+    bar_cuts, tie = ln["md_cuts"], ln["tie"]
+    tie_cuts = fit(tie[0] + 90, tie[2] - 90, 200, 200)[0] * fit(tie[1] + 90, tie[3] - 90, 200, 200)[0]
+    trunk_width = ln["trunk"][2] - ln["trunk"][0]
+    tie_low, tie_high = ln["tie"][1], ln["tie"][3]
+    trunk = SHEET[MET4] * (tie_low + (tie_high - tie_low) / 3 - ln["md_bar"]) / trunk_width
+    rise = SHEET[MET3] * (field_sheet[1] - (tie_low + tie_high) / 2) / (pillar[2] - pillar[0])
+    # across the sheet, with the spreading out of the pillar at its bottom edge
+    height = field_sheet[3] - field_sheet[1]
+    across = SHEET[MET3] * ((pillar[0] + pillar[2]) / 2 - drop[2]) / height
+    spread = SHEET[MET3] / 3.1416 * math.log(height / (pillar[2] - pillar[0]))
+    down = SHEET[MET3] * (drop[3] - drop[1]) / (drop[2] - drop[0])
+    counts = cl["counts"]["VSS"]
+    clamp_ = CONTACT[VIA3] / (counts["via3"] / 6) + CONTACT[VIA4] / counts["via4"] + collected(SHEET[MET5], *cl["plane"])
+    return CONTACT[VIA3] / bar_cuts + trunk + CONTACT[VIA3] / tie_cuts + rise + across + spread + down + clamp_
+
+
+def report(dp, dn, cl, ln, bar_length, ground):
     straps = len(cl["straps"]["VDD"])
     strap_length = (cl["bus"][0] - cl["rows"][0]) / 1000
     bus = parallel(SHEET[MET4], SHEET[MET5]) * (cl["box"][2] - cl["box"][0]) / (cl["bus"][1] - cl["bus"][0]) / 12
@@ -961,7 +996,7 @@ def report(dp, dn, cl, ln, bar_length):
             + SHEET[MET3] * feed["bus"][0] / feed["bus"][1] / 4)
     for name, value in (("dp_series_ohm", diode_group(dp)), ("dn_series_ohm", diode_group(dn)),
                         ("vdd_esd_bus_ohm", diode_side(dp, "tie")), ("vdd_bus_ohm", vdd),
-                        ("vss_bus_ohm", max(vss_clamp, vss_ties)), ("m1_gate_ohm", gate),
+                        ("vss_bus_ohm", max(vss_clamp, vss_ties)), ("m1_gate_ohm", gate), ("lna_vss_ohm", ground),
                         ("dp_well_high_ohm", well_spreading(dp, WELL_HIGH)), ("dn_well_high_ohm", well_spreading(dn, WELL_HIGH))):
         print(f"{name} = {value:.3f}")
 
@@ -982,7 +1017,8 @@ def main():
     # Its met3 runs down onto the clamp's top VSS bar and its met4 onto the VDD bus.
     fy = 48000
     mf = field(4000 + shift, fy, 5, 2)
-    box(MET3, c_left + 1750, c_top - 9950, c_right - 1750, fy)
+    drop = (c_left + 1750, c_top - 9950, c_right - 1750, fy)
+    box(MET3, *drop)
     box(MET4, c_left, cl["bus"][1] - 200, c_right, fy + 200)
 
     # TRIGGER
@@ -1011,6 +1047,28 @@ def main():
     box(MET1, c_right - 400, c_low + 1200, l_left + 400, c_low + 1610)
     box(MET1, l_right - 400, l_low, l_right + 1900, l_low + 410)
 
+    # LNA ground up into the MIM field's met3: the trunk's pillar, and the ring's top edge on both
+    # sides of the IREF wire
+    pillar = (ln["pillar"][0], ln["tie"][1], ln["pillar"][1], fy)
+    box(MET3, *pillar)
+    stack(pillar[0], l_high - 410, pillar[2], l_high + 800, MET1, MET3)
+    plate = (l_left, l_high - 410, ln["iref_x"] - 800, fy)
+    box(MET3, *plate)
+    stack(plate[0], l_high - 410, plate[2], l_high + 800, MET1, MET3)
+
+    # VCAS branch ground: Mv's source bar down into Cb's bottom plate, the plate and the ring's top right
+    # corner up a met3 column into a band that joins the field's met3. Both join the plate's own met3,
+    # because unrelated met3 keeps 1.34 um from a MIM.
+    e_left, e_low = ex["box"][:2]
+    cb_met3 = ex["cb_met3"]
+    column = (cb_met3[2] - 140, e_low + 20000, e_left + 30000, vcas_y + 1000)
+    box(MET3, *column)
+    stack(column[0] + 700, e_low + 20000, column[2], e_low + 26000, MET1, MET3)
+    mv_bar = ex["mv_bar"]
+    box(MET3, mv_bar[2] - 200, mv_bar[1], cb_met3[0] + 1200, mv_bar[3])
+    box(MET3, cb_met3[0], cb_met3[3] - 200, cb_met3[0] + 1200, mv_bar[3])
+    box(MET3, e_left + 2000, vcas_y + 1000, column[2], fy)
+
     # PORTS
     label(MET5, "PAD_P", 2000, 34950)
     label(MET5, "PAD_N", 2000, 11550)
@@ -1031,7 +1089,7 @@ def main():
     label(MET3, "VCAS", ln["vcas_x"], vcas_y)
     label(MET4, "BIASSW", *ex["biassw"])
 
-    report(dp, dn, cl, ln, c_left - dn["spines"]["VSS"][1])
+    report(dp, dn, cl, ln, c_left - dn["spines"]["VSS"][1], lna_ground(ln, cl, mf["sheet"], drop, pillar))
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(top)
     os.makedirs(os.path.dirname(out), exist_ok=True)

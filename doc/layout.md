@@ -40,6 +40,15 @@ run below). The pad lies to the left of it.
 - The core has one VSS. Every p+ ring is joined to the others in met1 along
   the bottom of the core, and the MIM field's met3 reaches down onto the
   clamp's top VSS bar.
+- The LNA's ground returns through the field's met3, not through that met1.
+  A met4 trunk carries the sources of Md, Mr and the centre dummies up the
+  centre column and past the ring, where a via3 array ties it to a met3
+  pillar that rises into the field. The ring's top edge joins the pillar and
+  a met3 plate on the other side of the IREF wire, which rises into the field
+  too. The VCAS branch's ring, Mv's source bar and Cb's bottom plate join a
+  met3 column at the right of the branch, which reaches the field through a
+  met3 band above the IREF and VCAS wires. Md's and Mr's sources thus return
+  to the core's VSS port, where Ls returns (lna_vss_ohm below).
 
 | Port | Metal | Place |
 |---|---|---|
@@ -127,6 +136,7 @@ to. Figures of this revision, in ohm:
 | VSS to the clamp sources | vss_bus_ohm 0.150 | 0.090 | Rbus_vss 0.1 |
 | Dp ties to VDD_ESD | vdd_esd_bus_ohm 0.116 | inside the Dp path | |
 | M1 gate | m1_gate_ohm 0.908 | not read | Rgate 1 |
+| LNA ground, Md's source bar to VSS | lna_vss_ohm 1.010 | not read | |
 | Well spreading, high corner | dp_well_high_ohm 0.325, dn_well_high_ohm 1.414 | Magic's links 0.586 (Dp), 2.234 (Dn) | |
 
 The floor of a group is the sum of its two sides, with the well counted at
@@ -153,6 +163,13 @@ How the figures are counted:
 - Contact arrays count their drawn cuts in parallel.
 - The M1 fingers count a twelfth of their poly resistance each, being
   contacted at both ends.
+- The LNA ground counts the via3 between Md's source bar and the trunk, the
+  trunk from that bar to a third of the way up its tie, the tie's via3
+  array, the pillar up to the field, and the field's met3 from the pillar to
+  the drop onto the clamp. The field counts its length over its height, plus
+  the spreading out of the pillar (sheet over pi, times the log of the
+  field's height over the pillar's width). Then come the drop, the via3 of
+  the clamp's top VSS bar, the via4 and the clamp's VSS plane to the label.
 
 ## Wiring capacitance
 
@@ -220,8 +237,8 @@ from the drawn or extracted layout.
 While drawing, `make layout && signoff run signoff/umbgate_core.toml --only
 drc,lvs` runs the first two in about 40 s.
 
-The layout fault, tests/faults/layout_mirror_tie_via.patch, leaves out the via
-stack that ties the VSS strap of the LNA's centre column to the guard ring.
+The layout fault, tests/faults/layout_mirror_tie_via.patch, leaves out the via3
+array that ties the VSS trunk of the LNA's centre column to its met3 pillar.
 Md, Mr and the dummy islands then reach VSS only through the substrate, and
 LVS fails with unmatched nets on their sources.
 
@@ -263,9 +280,9 @@ estimates stand at the kit's high corner. The noise, S21 and S11 rows move by
 less than their margins. The replica misses its 15 % on the RC netlist, and
 the LNA draws 3.35 to 3.65 mA in place of 3 mA: the LNA guard ring, which
 holds Md's and Mr's sources, reaches VSS through about 47 ohm of met1 (H6 in
-doc/design_review.rst), which the capacitance-only extraction cannot see. It
-is listed in signoff/pending and is fixed in the LNA's second pass, with the
-ground ring tied to the VSS plane.
+doc/design_review.rst), which the capacitance-only extraction cannot see.
+The LNA ground has since been tied to the MIM field's met3 ("LNA ground on
+the RC extraction" below).
 
 Run: `make rc-check` on revision b343b8d's layout. Its replica, noise and
 sparam runs went at -j 3 into build/rc_check/rf; the two sparam runs timed
@@ -276,6 +293,24 @@ machine). The tlp runs took 59 to 67 minutes a corner, three at once, with a
 180-minute time-out. The make's own shell was ended after its first step, so
 its exit status was not kept; the tlp step it had started ran to the end, and
 each figure above is read from its run's command.log.
+
+### LNA ground on the RC extraction
+
+With the centre column's VSS trunk and the LNA ring tied into the MIM
+field's met3 (lna_vss_ohm 1.010), the replica bench on the RC extraction
+reads the figures below, with the nominal sample only.
+
+| Corner | error_pct | ilna_ma | itest_ua | vcas_v |
+|---|---|---|---|---|
+| tt | +1.68 % | 2.961 mA | 150.52 uA | 1.309 V |
+| ss_hot | +1.77 % | 2.957 mA | 150.45 uA | 1.358 V |
+| ss_cold | +2.28 % | 2.941 mA | 150.40 uA | 1.361 V |
+
+Run: `signoff sim runs/rc_check.toml replica --corner tt,ss_hot,ss_cold
+--samples 0 -j 3 --out build/rc_replica`, about 3 minutes for the three
+corners at once, extraction included. Before the tie the same bench read
+-17.65 % and 3.653 mA at tt and -15.69 % and 3.567 mA at ss_hot (table
+above).
 
 ## The trigger drawn
 
