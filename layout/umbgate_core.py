@@ -395,12 +395,16 @@ def clamp(x0, y0):
 
 
 # LNA DEVICES
-# M1 is four rows of two 20-finger islands. Between them sits a column of 8-finger islands: Md and Mr
-# in the two middle rows, dummies above and below. M2 is two rows of two 20-finger islands with Mdc and
-# Mrc between them. Every island has a dummy at each end and its sources at both ends. A drain bar and a
-# source bar on met3 cross each island 0.5 um apart, each over met2 of its own columns only; met4 straps
-# tie them through the arrays. The gate bus lies below the source bus, clear of every source strap.
+# Every M1 island is Md's: 8 gate fingers with a dummy at each end. Five rows hold two M1 islands in
+# each half and a centre island between them, Md and Mr in rows 1 and 3 and dummies in rows 0, 2 and
+# 4. M2 is two rows of two 20-finger islands with Mdc and Mrc between them. Every island has its
+# sources at both ends. A drain bar and a source bar on met3 cross each island 0.5 um apart, each over
+# met2 of its own columns only, and run on across the gap between the two islands of a half; met4
+# straps tie them through the arrays. The gate bus lies below the source bus, clear of every source
+# strap.
 SHORT = ("x", "rd", "rep", "DRAIN")  # met1 only under its own bar, li along the rest
+FINGERS, ROWS = 8, 5
+WIDTH = (FINGERS + 2) * 540 + 290  # one island, dummies included
 
 
 def island(x0, y0, l, fingers, drain, source, gate):
@@ -427,27 +431,29 @@ def strap(x0, x1, y0, y1, bars):
 
 
 def lna(x0, y0):
-    row = 3480
-    m1_span, centre_span, m2_span = 22 * 540 + 290, 10 * 540 + 290, 22 * 440 + 290
-    gap = 2000
-    cx0 = x0 + m1_span + gap
-    rx0 = cx0 + centre_span + gap
+    row, gap = 3480, 2000
+    half = 2 * WIDTH + gap
+    cx0 = x0 + half + gap
+    rx0 = cx0 + WIDTH + gap
+    rx1 = rx0 + half
 
     # M1 ARRAY
     m1 = []
-    centre_nets = [("VSS", "VSS", None), ("rd", "VSS", "IREF"), ("rep", "VSS", "MRG"), ("VSS", "VSS", None)]
-    for r in range(4):
+    centre_nets = [("VSS", "VSS", None), ("rd", "VSS", "IREF"), ("VSS", "VSS", None), ("rep", "VSS", "MRG"), ("VSS", "VSS", None)]
+    for r in range(ROWS):
         ry = y0 + r * row
-        left = island(x0, ry, 250, 20, "x", "SOURCE", "GATE")
-        middle = island(cx0, ry, 250, 8, *centre_nets[r])
-        right = island(rx0, ry, 250, 20, "x", "SOURCE", "GATE")
+        left = [island(x0 + k * (WIDTH + gap), ry, 250, FINGERS, "x", "SOURCE", "GATE") for k in range(2)]
+        middle = island(cx0, ry, 250, FINGERS, *centre_nets[r])
+        right = [island(rx0 + k * (WIDTH + gap), ry, 250, FINGERS, "x", "SOURCE", "GATE") for k in range(2)]
+        for pair in (left, right):
+            for low, high in pair[0]["bars"].values():
+                box(MET3, pair[0]["x1"], low, pair[1]["x0"], high)
         m1.append((left, middle, right))
-    m1_top = y0 + 3 * row + 2000
-    rx1 = m1[0][2]["x1"]
+    m1_top = y0 + (ROWS - 1) * row + 2000
 
     # M2 ARRAY
     m2y = m1_top + 2400
-    mx0 = cx0 + (centre_span - (6 * 440 + 290)) // 2
+    mx0 = cx0 + WIDTH - (6 * 440 + 290)
     m2 = []
     for r, (drain, source) in enumerate((("IREF", "rd"), ("TEST", "rep"))):
         ry = m2y + r * row
@@ -463,11 +469,12 @@ def lna(x0, y0):
     gate_bus = (y0 - 8000, y0 - 5300)
     drain_bus = (m2_top + 3000, m2_top + 6500)
     straps = {x0: ((x0 + 7200, x0 + 9800), (x0 + 200, x0 + 4800), (x0 + 200, x0 + 4800)),
-              rx0: ((rx0 + 200, rx0 + 2800), (rx0 + 7300, rx0 + 11900), (rx0 + 5200, rx0 + 9800))}
+              rx0: ((rx0 + 200, rx0 + 2800), (rx1 - 4800, rx1 - 200), (rx0 + 5200, rx0 + 9800))}
     for base, ((xs0, xs1), (ss0, ss1), (ds0, ds1)) in straps.items():
         side = 0 if base == x0 else 2
-        strap(xs0, xs1, y0, m2y + row + 2000, [islands[side]["bars"]["x"] for array in (m1, m2) for islands in array])
-        strap(ss0, ss1, source_bus[0], m1_top, [rows[side]["bars"]["SOURCE"] for rows in m1])
+        bars = [rows[side][0]["bars"] for rows in m1]
+        strap(xs0, xs1, y0, m2y + row + 2000, [b["x"] for b in bars] + [rows[side]["bars"]["x"] for rows in m2])
+        strap(ss0, ss1, source_bus[0], m1_top, [b["SOURCE"] for b in bars])
         cuts(VIA4, ss0 + 190, source_bus[0] + 190, ss1 - 190, source_bus[1] - 190, 800, 800)
         strap(ds0, ds1, m2y, drain_bus[1], [rows[side]["bars"]["DRAIN"] for rows in m2])
         cuts(VIA4, ds0 + 190, drain_bus[0] + 190, ds1 - 190, drain_bus[1] - 190, 800, 800)
@@ -483,17 +490,17 @@ def lna(x0, y0):
 
     # centre column straps: Md and Mr drains up to Mdc and Mrc, TEST up
     ring_low = gate_bus[0] - 1500
-    top = drain_bus[1] + 3000
-    strap(cx0 + 1800, cx0 + 3000, y0 + row, m2y + 2000, [m1[1][1]["bars"]["rd"], m2[0][1]["bars"]["rd"]])
-    strap(cx0 + 3400, cx0 + 4400, y0 + 2 * row, m2y + row + 2000, [m1[2][1]["bars"]["rep"], m2[1][1]["bars"]["rep"]])
-    strap(cx0 + 1800, cx0 + 3000, m2y + row, top, [m2[1][1]["bars"]["TEST"]])
+    top = drain_bus[1] + 900
+    strap(cx0 + 3400, cx0 + 4200, y0 + row, m2y + 2000, [m1[1][1]["bars"]["rd"], m2[0][1]["bars"]["rd"]])
+    strap(cx0 + 4600, cx0 + 5400, y0 + 3 * row, m2y + row + 2000, [m1[3][1]["bars"]["rep"], m2[1][1]["bars"]["rep"]])
+    strap(cx0 + 3400, cx0 + 4200, m2y + row, top, [m2[1][1]["bars"]["TEST"]])
 
     # VSS trunk of the centre column, out over the left gap and up past the ring to the MIM field's
-    # met3. Md's and Mr's source bars grow into the space above their islands for more via3.
-    trunk = (cx0 - 1700, y0, cx0 + 1400, top + 2700)
+    # met3. The centre islands' source bars grow into the space above them for more via3.
+    trunk = (cx0 - 1700, y0, cx0 + 3000, top + 2700)
     box(MET4, *trunk)
     trunk_cuts = {}
-    for r in range(4):
+    for r in range(ROWS):
         low, high = m1[r][1]["bars"]["VSS"]
         high += 750
         box(MET3, cx0 - 100, low, m1[r][1]["x1"] + 100, high)
@@ -501,32 +508,37 @@ def lna(x0, y0):
     tie = (cx0 - 200, drain_bus[1] + 300, trunk[2], trunk[3])
     stack(*tie, MET3, MET4)
 
-    # M1 gate: strips out to met3 straps at both ends, joined by the gate bus below the array
+    # M1 gate: strips out to met3 straps at both ends, joined by the gate bus below the array. The
+    # inner island of each half reaches its end on met2 alone across the gap's tap stripe, merging
+    # with the outer island's strip.
     ends = (x0 - 1500, rx1 + 1500)
     feed = {"strips": [], "via2": 0}
-    for r in range(4):
-        for side, island_ in ((0, m1[r][0]), (1, m1[r][2])):
-            for _, sx0, sx1, low, high in island_["strips"]:
+    for r in range(ROWS):
+        for side, pair in ((0, m1[r][0]), (1, m1[r][2][::-1])):
+            end = ends[side]
+            outer, inner = pair
+            for (_, sx0, sx1, low, high), (_, ix0, ix1, _, _) in zip(outer["strips"], inner["strips"]):
                 mid = (low + high) // 2
-                box(MET1, min(sx0, ends[side]), low, max(sx1, ends[side]), high)
-                box(MET2, min(sx0, ends[side]), low, max(sx1, ends[side]), high)
-                box(MET2, ends[side] - 800, mid - 350, ends[side] + 800, mid + 350)
-                feed["via2"] += cuts(VIA2, ends[side] - 715, mid - 265, ends[side] + 715, mid + 265, 200, 200)
-                feed["strips"].append((sx1 - sx0, sx0 - ends[0] if side == 0 else ends[1] - sx1))
+                box(MET1, min(sx0, end), low, max(sx1, end), high)
+                box(MET2, min(ix0, end), low, max(ix1, end), high)
+                box(MET2, end - 800, mid - 350, end + 800, mid + 350)
+                feed["via2"] += cuts(VIA2, end - 715, mid - 265, end + 715, mid + 265, 200, 200)
+                outside = sx0 - end if side == 0 else end - sx1
+                feed["strips"].append((outside, sx1 - sx0, abs(ix0 - sx0) - (sx1 - sx0)))
     for end in ends:
         stack(end - 800, gate_bus[0], end + 800, m1_top + 440, MET3, MET4)
     box(MET3, ends[0] - 800, gate_bus[0], ends[1] + 800, gate_bus[1])
     feed.update(strap=(m1_top + 440 - gate_bus[1], 1600), bus=(ends[1] - ends[0], gate_bus[1] - gate_bus[0]))  # straps on met3 and met4
 
     # Md gate (IREF) into the left gap, Mr gate (MRG) into the right gap
-    iref_x, mrg_x, vcas_x = cx0 - gap // 2, rx0 - gap // 2, rx0 - gap + 600
-    for r, x in ((1, iref_x), (2, mrg_x)):
+    iref_x, mrg_x, vcas_x = cx0 - gap // 2, rx0 - gap // 2, rx0 - gap + 800
+    for r, x in ((1, iref_x), (3, mrg_x)):
         for _, sx0, sx1, low, high in m1[r][1]["strips"]:
             box(MET2, min(sx0, x), low, max(sx1, x), high)
             via(x, (low + high) // 2, MET2, MET3)
-    vwire(MET3, iref_x, y0 + row - 500, drain_bus[1] + 3000, 800)
+    vwire(MET3, iref_x, y0 + row - 500, top, 800)
     box(MET3, iref_x - 400, m2y, mx0 - 100, m2y + 850)
-    vwire(MET3, mrg_x, y0 - 350, y0 + 2 * row + 2500, 800)
+    vwire(MET3, mrg_x, y0 - 350, y0 + 3 * row + 2500, 800)
     via(mrg_x, y0 - 350, MET2, MET3)
     vwire(MET2, mrg_x, gate_bus[0] - 700, y0 - 350, 400)
     via(mrg_x, gate_bus[0] - 700, MET2, MET3)
@@ -537,7 +549,7 @@ def lna(x0, y0):
         for _, sx0, sx1, low, high in m2[r][1]["strips"]:
             box(MET2, min(sx0, vcas_x), low, max(sx1, vcas_x), high)
             via(vcas_x, (low + high) // 2, MET2, MET3)
-    vwire(MET3, vcas_x, m2y - 500, drain_bus[1] + 3000, 800)
+    vwire(MET3, vcas_x, m2y - 500, top, 800)
 
     # M2 gate: strips out to met3 straps, joined by a met2 bus above the array
     m2x1 = m2[0][2]["x1"]
@@ -557,18 +569,20 @@ def lna(x0, y0):
     # substrate ties: a ring round both arrays and a stripe down each gap
     left, right = x0 - 3100, rx1 + 3100
     ring(left, ring_low, right, top)
-    for x in (cx0 - gap // 2, rx0 - gap // 2):
-        box(TAP, x - 200, ring_low, x + 200, top)
-        box(PSDM, x - 325, ring_low, x + 325, top)
-        box(LI, x - 200, ring_low, x + 200, top)
-        box(MET1, x - 200, ring_low, x + 200, top)
-        cuts(LICON, x - 85, ring_low + 530, x + 85, top - 530, 170, 170)
-        cuts(MCON, x - 85, ring_low + 530, x + 85, top - 530, 170, 190)
+    # The stripes between the two islands of a half stop below the M2 array, whose islands span them.
+    stripes = [(cx0 - gap // 2, top), (rx0 - gap // 2, top), (x0 + WIDTH + gap // 2, m1_top + 1200), (rx0 + WIDTH + gap // 2, m1_top + 1200)]
+    for x, high in stripes:
+        box(TAP, x - 200, ring_low, x + 200, high)
+        box(PSDM, x - 325, ring_low, x + 325, high + (125 if high < top else 0))
+        box(LI, x - 200, ring_low, x + 200, high)
+        box(MET1, x - 200, ring_low, x + 200, high)
+        cuts(LICON, x - 85, ring_low + 530, x + 85, high - 530, 170, 170)
+        cuts(MCON, x - 85, ring_low + 530, x + 85, high - 530, 170, 190)
     return {"box": (left, ring_low, right, top), "gate_bus": gate_bus, "source_bus": source_bus, "drain_bus": drain_bus,
-            "cascode": ((left_x + right_x) // 2, sum(x_bar) // 2), "rep_drain": (cx0 + 3900, y0 + 2 * row + 3000),
-            "casg": (ends2[0], casg_y), "iref_x": iref_x, "mrg_x": mrg_x, "vcas_x": vcas_x, "test_x": cx0 + 2400, "ends": ends,
+            "cascode": ((left_x + right_x) // 2, sum(x_bar) // 2), "rep_drain": (cx0 + 5000, y0 + 3 * row + 3000),
+            "casg": (ends2[0], casg_y), "iref_x": iref_x, "mrg_x": mrg_x, "vcas_x": vcas_x, "test_x": cx0 + 3800, "ends": ends,
             "feed": feed, "trunk": trunk, "tie": tie, "md_cuts": trunk_cuts[1],
-            "md_bar": sum(m1[1][1]["bars"]["VSS"]) // 2, "pillar": (cx0 - 200, rx0 - gap + 600 - 800)}
+            "md_bar": sum(m1[1][1]["bars"]["VSS"]) // 2, "pillar": (cx0 - 200, vcas_x - 800)}
 
 
 # VCAS BRANCH, RB AND CB
@@ -989,8 +1003,11 @@ def report(dp, dn, cl, ln, bar_length, ground):
     vss_clamp = clamp_side(cl, "VSS") + CONTACT[VIA4] / cl["counts"]["VSS"]["via4"] + plane
     vss_ties = diode_side(dn, "tie") + SHEET[MET5] * bar_length / LENGTH
     feed = ln["feed"]
+    # each strip carries two islands: the outer one in full, the gap on met2 and the inner one, taken by
+    # the mean square of its current
     strip = parallel(SHEET[MET1] / 0.26, SHEET[MET2] / 0.26)
-    strips = parallel(*(strip * (inner / 3 + outer) / 1000 for inner, outer in feed["strips"]))
+    strips = parallel(*((strip * (outside + 2 * length / 3) + SHEET[MET2] / 0.26 * crossing / 4) / 1000
+                        for outside, length, crossing in feed["strips"]))
     gate = (SHEET["poly"] * (2 / 0.25) / 12 / 160 + CONTACT["poly"] / tally["GATE", LICON] + CONTACT[MCON] / tally["GATE", MCON]
             + strips + CONTACT[VIA2] / feed["via2"] + parallel(SHEET[MET3], SHEET[MET4]) * feed["strap"][0] / feed["strap"][1] / 2 / 2
             + SHEET[MET3] * feed["bus"][0] / feed["bus"][1] / 4)

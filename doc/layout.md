@@ -11,7 +11,7 @@ everything explicitly. Layer numbers come from the kit's Magic technology
 
 ## Floorplan
 
-The core is 260.1 by 131.6 um (34,238 um2, the area figure of the DRC and LVS
+The core is 262.5 by 131.6 um (34,556 um2, the area figure of the DRC and LVS
 run below). The pad lies to the left of it.
 
 - Dp (28 p+ stripes in one n-well) sits above Dn (21 n+ stripes) at the pad
@@ -73,25 +73,36 @@ Four inner nets of the core's top level carry labels for the benches.
 
 ## Matching
 
-- M1 is four rows of two 20-finger islands (2 um fingers at L 0.25). The
-  column between them holds Md in row 1, Mr in row 2 and 10-finger dummy
-  islands in rows 0 and 3, so Md and Mr sit at the centre of the array in
-  islands of their own.
+- Every M1 island is drawn as Md and Mr are: 8 gate fingers of 2 um at
+  L 0.25 with a dummy finger at each end. The kit's stress model then gives
+  M1, Md and Mr the same sa and sb, which Magic's extraction (no sa, sb) and
+  the mismatch run cannot check.
+- M1 is 20 such islands in five rows, two on each side of a centre column.
+  The centre column holds Md in row 1, Mr in row 3 and dummy islands in rows
+  0, 2 and 4, so Md and Mr sit at equal distances from the centre of M1.
 - M2 is two rows of two 20-finger islands at L 0.15, with Mdc and Mrc
-  (4 fingers each) in the same way at its centre.
-- Every island has a dummy finger at each end, tied to the island's source,
-  and its sources at both ends. Every finger has the same orientation.
+  (4 fingers each) between them, under the right side of the centre column.
+- Every island has its sources at both ends, tied to its end dummies. Every
+  finger has the same orientation.
 - Every gate finger is contacted at both ends by a poly bar with a licon row.
-- A substrate tap stripe runs down each gap between the columns.
+  The gate strips of the inner island of each half reach the outer island's
+  strips on met2 alone, over the tap stripe between them.
+- A substrate tap stripe runs down each of the four gaps between the columns.
+  The two between the islands of a half stop below the M2 array.
 - Each island has a drain bar and a source bar on met3, 0.5 um apart, each
-  over the met2 of its own columns only. The columns of the node between M1
-  and M2 (and of rd and rep, so that Md and Mr see the same) and M2's drain
-  columns carry met1 only under their own bar, with li along the rest.
+  over the met2 of its own columns only, and the bars of the two islands of a
+  half are joined across their gap. The columns of the node between M1 and M2
+  (and of rd and rep, so that Md and Mr see the same) and M2's drain columns
+  carry met1 only under their own bar, with li along the rest.
 - In each half of the arrays the x strap (met4) lies on the side towards the
   centre and the SOURCE and DRAIN straps on the outer side, so no two straps
   of different nets run side by side. A met5 bar over the top M1 row joins the
   two x straps. The M1 gate bus (met3) lies below the SOURCE bus (met5), and
   no SOURCE strap crosses it.
+- The centre column's VSS trunk (met4, 4.7 um) covers the left gap and the
+  left half of the centre islands, whose source bars are 1.5 um tall, so Md
+  and Mr each reach it through 21 via3. Their drain straps and TEST run on
+  its right.
 
 ## Device recognition
 
@@ -135,8 +146,8 @@ to. Figures of this revision, in ohm:
 | VDD to the clamp drains | vdd_bus_ohm 0.045 | 0.130 | Rbus_vdd 0.15 |
 | VSS to the clamp sources | vss_bus_ohm 0.150 | 0.090 | Rbus_vss 0.1 |
 | Dp ties to VDD_ESD | vdd_esd_bus_ohm 0.116 | inside the Dp path | |
-| M1 gate | m1_gate_ohm 0.908 | not read | Rgate 1 |
-| LNA ground, Md's source bar to VSS | lna_vss_ohm 1.010 | not read | |
+| M1 gate | m1_gate_ohm 0.947 | not read | Rgate 1 |
+| LNA ground, Md's source bar to VSS | lna_vss_ohm 0.665 | not read | |
 | Well spreading, high corner | dp_well_high_ohm 0.325, dn_well_high_ohm 1.414 | Magic's links 0.586 (Dp), 2.234 (Dn) | |
 
 The floor of a group is the sum of its two sides, with the well counted at
@@ -162,7 +173,10 @@ How the figures are counted:
   label at the centre counts a twelfth.
 - Contact arrays count their drawn cuts in parallel.
 - The M1 fingers count a twelfth of their poly resistance each, being
-  contacted at both ends.
+  contacted at both ends. Each gate strip of a half row carries two islands
+  to its end, and counts by the mean square of its current: its run to the
+  outer island in full, two thirds of an island on met1 and met2, and a
+  quarter of the gap on met2.
 - The LNA ground counts the via3 between Md's source bar and the trunk, the
   trunk from that bar to a third of the way up its tie, the tie's via3
   array, the pillar up to the field, and the field's met3 from the pillar to
@@ -218,6 +232,32 @@ over the substrate and the facing Dn and Dp buses, 0.3 um apart, give the
 capacitance to VSS and between the pads. In the LNA the li and met1 of
 neighbouring source and drain columns, 0.28 um apart, and the gate poly
 beside them remain.
+
+### LNA array
+
+Pairs of the LNA nets, read the same way (sum of the C lines on each pair
+after `make layout && signoff extract signoff/umbgate_core.toml
+umbgate_core`), on the layout of b8a2fa9 (four rows of two 20-finger M1
+islands) and with every M1 island of 8 fingers.
+
+| Pair | b8a2fa9 (fF) | 8-finger islands (fF) |
+|---|---|---|
+| GATE to SOURCE | 36.5 | 42.0 |
+| GATE to cascode | 24.3 | 25.9 |
+| GATE to VSS | 41.4 | 45.7 |
+| SOURCE to cascode | 56.6 | 64.5 |
+| SOURCE to VSS | 10.1 | 18.9 |
+| GATE, all | 104.8 | 116.1 |
+| SOURCE, all | 104.8 | 127.4 |
+| cascode, all | 124.5 | 137.0 |
+
+Twenty islands have more ends than eight: more gate strip beside the met3
+bars, more dummies and two more tap stripes. On this extraction the
+capacitance-only benches read S21 13.27 dB (tt) and 11.44 dB (ss_hot), NF
+2.51 dB and 3.12 dB, and the replica row 10.06 % at tt (3 sigma of 30
+samples), against 13.42, 11.60, 2.48 and 3.08 dB on b8a2fa9 (`signoff sim
+signoff/umbgate.toml replica sparam noise --corner tt,ss_hot -j 3 --out
+build/ci_step2`).
 
 ## Checks
 
@@ -297,20 +337,21 @@ each figure above is read from its run's command.log.
 ### LNA ground on the RC extraction
 
 With the centre column's VSS trunk and the LNA ring tied into the MIM
-field's met3 (lna_vss_ohm 1.010), the replica bench on the RC extraction
+field's met3 (lna_vss_ohm 0.665), the replica bench on the RC extraction
 reads the figures below, with the nominal sample only.
 
 | Corner | error_pct | ilna_ma | itest_ua | vcas_v |
 |---|---|---|---|---|
-| tt | +1.68 % | 2.961 mA | 150.52 uA | 1.309 V |
-| ss_hot | +1.77 % | 2.957 mA | 150.45 uA | 1.358 V |
-| ss_cold | +2.28 % | 2.941 mA | 150.40 uA | 1.361 V |
+| tt | +1.62 % | 2.962 mA | 150.51 uA | 1.308 V |
+| ss_hot | +1.71 % | 2.958 mA | 150.44 uA | 1.358 V |
+| ss_cold | +2.21 % | 2.943 mA | 150.38 uA | 1.361 V |
 
 Run: `signoff sim runs/rc_check.toml replica --corner tt,ss_hot,ss_cold
 --samples 0 -j 3 --out build/rc_replica`, about 3 minutes for the three
 corners at once, extraction included. Before the tie the same bench read
 -17.65 % and 3.653 mA at tt and -15.69 % and 3.567 mA at ss_hot (table
-above).
+above). With the tie and the earlier M1 islands (3.1 um trunk, lna_vss_ohm
+1.010) it read +1.68 %, +1.77 % and +2.28 %.
 
 ## The trigger drawn
 

@@ -14,14 +14,14 @@ core. The RC extraction read 47 ohm from the VSS label to Md's sources and
 sat about 16 mV above the VSS port where Ls returns, and M1 ran that much
 harder. Capacitance-only extraction shows none of this.
 
-Fix: the centre column's VSS is a 3.1 um met4 trunk from the bottom row up
-past the ring, tied by a via3 array of 52 cuts to a met3 pillar that rises
-into the MIM field's met3 (VSS), which reaches the clamp's VSS bar through
-66 um of met3. The centre islands' source bars are 1.5 um tall for nine via3
-to the trunk each. The ring's top edge joins the same met3, and the VCAS
-branch's ring, Mv's source bar and Cb's bottom plate join it through a met3
-column and band of their own. The layout script prints lna_vss_ohm from the
-drawn geometry (1.010 ohm), and the same RC replica bench then reads
-+1.68 % at tt, +1.77 % at ss_hot and +2.28 % at ss_cold, with the LNA at
-2.94 to 2.96 mA (`signoff sim runs/rc_check.toml replica --corner
-tt,ss_hot,ss_cold --samples 0 -j 3 --out build/rc_replica`).
+Fix: the centre column's VSS is a met4 trunk from the bottom row up past the
+ring, tied by a via3 array to a met3 pillar that rises into the MIM field's
+met3 (VSS), which reaches the clamp's VSS bar through 66 um of met3. The
+centre islands' source bars are taller than the others for more via3 to the
+trunk. The ring's top edge joins the same met3, and the VCAS branch's ring,
+Mv's source bar and Cb's bottom plate join it through a met3 column and band
+of their own. The layout script prints lna_vss_ohm from the drawn geometry.
+A 3.1 um trunk read 1.010 ohm and a 4.7 um one 0.665 ohm, and the RC replica
+bench then reads +1.62 % at tt, +1.71 % at ss_hot and +2.21 % at ss_cold,
+with the LNA at 2.94 to 2.96 mA (`signoff sim runs/rc_check.toml replica
+--corner tt,ss_hot,ss_cold --samples 0 -j 3 --out build/rc_replica`).
