@@ -413,7 +413,9 @@ def island(x0, y0, l, fingers, drain, source, gate):
     else:
         diffs = [source] + [source if i % 2 == 0 else drain for i in range(fingers + 1)] + [source]
         gates = [None] + [gate] * fingers + [None]
-    spans = {drain: (y0, y0 + 750), source: (y0 + 1250, y0 + 2000)}
+    # The bars stop 0.25 um inside the diffusion, because at its edge they overhang the gate strips
+    # beside them; that overhang alone put 4 fF from M1's gate onto the cascode node.
+    spans = {drain: (y0 + 250, y0 + 750), source: (y0 + 1250, y0 + 1750)}
     uppers = {net: (low, high, net in SHORT) for net, (low, high) in spans.items()}
     columns, strips, x1, _ = mos_row(x0, y0, 2000, l, diffs, gates, uppers=uppers)
     for net, cx in columns:
@@ -569,15 +571,20 @@ def lna(x0, y0):
     # substrate ties: a ring round both arrays and a stripe down each gap
     left, right = x0 - 3100, rx1 + 3100
     ring(left, ring_low, right, top)
-    # The stripes between the two islands of a half stop below the M2 array, whose islands span them.
-    stripes = [(cx0 - gap // 2, top), (rx0 - gap // 2, top), (x0 + WIDTH + gap // 2, m1_top + 1200), (rx0 + WIDTH + gap // 2, m1_top + 1200)]
-    for x, high in stripes:
-        box(TAP, x - 200, ring_low, x + 200, high)
-        box(PSDM, x - 325, ring_low, x + 325, high + (125 if high < top else 0))
-        box(LI, x - 200, ring_low, x + 200, high)
-        box(MET1, x - 200, ring_low, x + 200, high)
-        cuts(LICON, x - 85, ring_low + 530, x + 85, high - 530, 170, 170)
-        cuts(MCON, x - 85, ring_low + 530, x + 85, high - 530, 170, 190)
+    # The stripes between the two islands of a half stop below the M2 array, whose islands span them,
+    # and carry li alone, so the gate strips and bars that cross them meet no met1.
+    for x in (cx0 - gap // 2, rx0 - gap // 2):
+        box(TAP, x - 200, ring_low, x + 200, top)
+        box(PSDM, x - 325, ring_low, x + 325, top)
+        box(LI, x - 200, ring_low, x + 200, top)
+        box(MET1, x - 200, ring_low, x + 200, top)
+        cuts(LICON, x - 85, ring_low + 530, x + 85, top - 530, 170, 170)
+        cuts(MCON, x - 85, ring_low + 530, x + 85, top - 530, 170, 190)
+    for x in (x0 + WIDTH + gap // 2, rx0 + WIDTH + gap // 2):
+        box(TAP, x - 200, ring_low, x + 200, m1_top + 1200)
+        box(PSDM, x - 325, ring_low, x + 325, m1_top + 1325)
+        box(LI, x - 200, ring_low, x + 200, m1_top + 1200)
+        cuts(LICON, x - 85, ring_low + 530, x + 85, m1_top + 670, 170, 170)
     return {"box": (left, ring_low, right, top), "gate_bus": gate_bus, "source_bus": source_bus, "drain_bus": drain_bus,
             "cascode": ((left_x + right_x) // 2, sum(x_bar) // 2), "rep_drain": (cx0 + 5000, y0 + 3 * row + 3000),
             "casg": (ends2[0], casg_y), "iref_x": iref_x, "mrg_x": mrg_x, "vcas_x": vcas_x, "test_x": cx0 + 3800, "ends": ends,

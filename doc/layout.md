@@ -88,10 +88,12 @@ Four inner nets of the core's top level carry labels for the benches.
   The gate strips of the inner island of each half reach the outer island's
   strips on met2 alone, over the tap stripe between them.
 - A substrate tap stripe runs down each of the four gaps between the columns.
-  The two between the islands of a half stop below the M2 array.
-- Each island has a drain bar and a source bar on met3, 0.5 um apart, each
-  over the met2 of its own columns only, and the bars of the two islands of a
-  half are joined across their gap. The columns of the node between M1 and M2
+  The two between the islands of a half stop below the M2 array and carry li
+  alone, with no met1 under the bars and gate strips that cross them.
+- Each island has a drain bar and a source bar on met3, 0.5 um tall and
+  0.5 um apart, each over the met2 of its own columns only and 0.25 um inside
+  the diffusion's edge, clear of the gate strips. The bars of the two islands
+  of a half are joined across their gap. The columns of the node between M1 and M2
   (and of rd and rep, so that Md and Mr see the same) and M2's drain columns
   carry met1 only under their own bar, with li along the rest.
 - In each half of the arrays the x strap (met4) lies on the side towards the
@@ -100,7 +102,7 @@ Four inner nets of the core's top level carry labels for the benches.
   two x straps. The M1 gate bus (met3) lies below the SOURCE bus (met5), and
   no SOURCE strap crosses it.
 - The centre column's VSS trunk (met4, 4.7 um) covers the left gap and the
-  left half of the centre islands, whose source bars are 1.5 um tall, so Md
+  left half of the centre islands, whose source bars are 1.25 um tall, so Md
   and Mr each reach it through 21 via3. Their drain straps and TEST run on
   its right.
 
@@ -147,7 +149,7 @@ to. Figures of this revision, in ohm:
 | VSS to the clamp sources | vss_bus_ohm 0.150 | 0.090 | Rbus_vss 0.1 |
 | Dp ties to VDD_ESD | vdd_esd_bus_ohm 0.116 | inside the Dp path | |
 | M1 gate | m1_gate_ohm 0.947 | not read | Rgate 1 |
-| LNA ground, Md's source bar to VSS | lna_vss_ohm 0.665 | not read | |
+| LNA ground, Md's source bar to VSS | lna_vss_ohm 0.666 | 9.70 to Md's sources, nominal (RC check) | |
 | Well spreading, high corner | dp_well_high_ohm 0.325, dn_well_high_ohm 1.414 | Magic's links 0.586 (Dp), 2.234 (Dn) | |
 
 The floor of a group is the sum of its two sides, with the well counted at
@@ -238,26 +240,42 @@ beside them remain.
 Pairs of the LNA nets, read the same way (sum of the C lines on each pair
 after `make layout && signoff extract signoff/umbgate_core.toml
 umbgate_core`), on the layout of b8a2fa9 (four rows of two 20-finger M1
-islands) and with every M1 island of 8 fingers.
+islands), with every M1 island of 8 fingers (a28e28b), and with the met3
+bars pulled 0.25 um inside the diffusion and li alone on the tap stripes
+between the islands of a half (this revision).
 
-| Pair | b8a2fa9 (fF) | 8-finger islands (fF) |
-|---|---|---|
-| GATE to SOURCE | 36.5 | 42.0 |
-| GATE to cascode | 24.3 | 25.9 |
-| GATE to VSS | 41.4 | 45.7 |
-| SOURCE to cascode | 56.6 | 64.5 |
-| SOURCE to VSS | 10.1 | 18.9 |
-| GATE, all | 104.8 | 116.1 |
-| SOURCE, all | 104.8 | 127.4 |
-| cascode, all | 124.5 | 137.0 |
+| Pair | b8a2fa9 (fF) | a28e28b (fF) | This revision (fF) |
+|---|---|---|---|
+| GATE to SOURCE | 36.5 | 42.0 | 39.6 |
+| GATE to cascode | 24.3 | 25.9 | 22.0 |
+| GATE to VSS | 41.4 | 45.7 | 44.2 |
+| SOURCE to cascode | 56.6 | 64.5 | 57.4 |
+| SOURCE to VSS | 10.1 | 18.9 | 16.7 |
+| cascode to DRAIN | 23.2 | 23.2 | 21.3 |
+| GATE, all | 104.8 | 116.1 | 108.2 |
+| SOURCE, all | 104.8 | 127.4 | 115.4 |
+| cascode, all | 124.5 | 137.0 | 121.4 |
 
 Twenty islands have more ends than eight: more gate strip beside the met3
-bars, more dummies and two more tap stripes. On this extraction the
-capacitance-only benches read S21 13.27 dB (tt) and 11.44 dB (ss_hot), NF
-2.51 dB and 3.12 dB, and the replica row 10.06 % at tt (3 sigma of 30
-samples), against 13.42, 11.60, 2.48 and 3.08 dB on b8a2fa9 (`signoff sim
-signoff/umbgate.toml replica sparam noise --corner tt,ss_hot -j 3 --out
-build/ci_step2`).
+bars, more dummies and two more tap stripes. Most of the gate's coupling to
+the cascode node and to SOURCE is lateral, from the met3 bars' edges to the
+gate strips beside them, so pulling the bars back takes off more than a met4
+shield above the gate could (doc/failures/lna_gate_shield.md).
+
+The capacitance-only benches on the three layouts:
+
+| Figure | Corner | b8a2fa9 | a28e28b | This revision |
+|---|---|---|---|---|
+| sparam s21_db | tt | 13.42 dB | 13.27 dB | 13.39 dB |
+| sparam s21_db | ss_hot | 11.60 dB | 11.44 dB | 11.57 dB |
+| noise nf_db | tt | 2.48 dB | 2.51 dB | 2.49 dB |
+| noise nf_db | ss_hot | 3.08 dB | 3.12 dB | 3.09 dB |
+| replica, 3 sigma of 30 samples | tt | | 10.06 % | 10.06 % |
+
+The b8a2fa9 figures are those of the CI run of b343b8d, whose layout is the
+same. The other two columns come from `signoff sim signoff/umbgate.toml
+replica sparam noise --corner tt,ss_hot -j 3 --out build/ci_step3` (and
+build/ci_step2 for a28e28b). The replica row reads 8.67 % at ss_hot on both.
 
 ## Checks
 
@@ -337,21 +355,32 @@ each figure above is read from its run's command.log.
 ### LNA ground on the RC extraction
 
 With the centre column's VSS trunk and the LNA ring tied into the MIM
-field's met3 (lna_vss_ohm 0.665), the replica bench on the RC extraction
-reads the figures below, with the nominal sample only.
+field's met3 (lna_vss_ohm 0.666), the replica bench on the RC extraction
+of this revision reads the figures below, with the nominal sample only.
 
 | Corner | error_pct | ilna_ma | itest_ua | vcas_v |
 |---|---|---|---|---|
-| tt | +1.62 % | 2.962 mA | 150.51 uA | 1.308 V |
-| ss_hot | +1.71 % | 2.958 mA | 150.44 uA | 1.358 V |
-| ss_cold | +2.21 % | 2.943 mA | 150.38 uA | 1.361 V |
+| tt | +1.64 % | 2.962 mA | 150.51 uA | 1.309 V |
+| ss_hot | +1.73 % | 2.958 mA | 150.44 uA | 1.358 V |
+| ss_cold | +2.23 % | 2.942 mA | 150.38 uA | 1.361 V |
 
 Run: `signoff sim runs/rc_check.toml replica --corner tt,ss_hot,ss_cold
 --samples 0 -j 3 --out build/rc_replica`, about 3 minutes for the three
 corners at once, extraction included. Before the tie the same bench read
 -17.65 % and 3.653 mA at tt and -15.69 % and 3.567 mA at ss_hot (table
 above). With the tie and the earlier M1 islands (3.1 um trunk, lna_vss_ohm
-1.010) it read +1.68 %, +1.77 % and +2.28 %.
+1.010) it read +1.68 %, +1.77 % and +2.28 %, and on a28e28b +1.62 %,
++1.71 % and +2.21 %. The capacitance-only nominal figure is +1.04 % at tt.
+
+On the same RC netlist (build/rc_replica/netlists/umbgate_core.spice, the
+kit's nominal figures) the effective resistance from the VSS port to Md's
+eight source terminals tied together is 9.70 ohm, and 9.63 ohm to Mr's,
+where the review read 47 and 53 ohm before the tie. Most of it lies inside
+the island, in the licons and li of its source columns, which every M1
+island has as well: from the SOURCE port to M1's 160 source terminals the
+same netlist reads 0.639 ohm, 12.8 ohm for one twentieth of M1. The
+resistances were solved with umbgate.rc_paths.effective on the netlist's
+resistors.
 
 ## The trigger drawn
 

@@ -21,7 +21,7 @@ centre islands' source bars are taller than the others for more via3 to the
 trunk. The ring's top edge joins the same met3, and the VCAS branch's ring,
 Mv's source bar and Cb's bottom plate join it through a met3 column and band
 of their own. The layout script prints lna_vss_ohm from the drawn geometry.
-A 3.1 um trunk read 1.010 ohm and a 4.7 um one 0.665 ohm, and the RC replica
-bench then reads +1.62 % at tt, +1.71 % at ss_hot and +2.21 % at ss_cold,
+A 3.1 um trunk read 1.010 ohm and a 4.7 um one 0.666 ohm, and the RC replica
+bench then reads +1.64 % at tt, +1.73 % at ss_hot and +2.23 % at ss_cold,
 with the LNA at 2.94 to 2.96 mA (`signoff sim runs/rc_check.toml replica
 --corner tt,ss_hot,ss_cold --samples 0 -j 3 --out build/rc_replica`).
