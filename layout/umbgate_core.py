@@ -395,11 +395,11 @@ def clamp(x0, y0):
 
 
 # LNA DEVICES
-# Every M1 island is Md's: 8 gate fingers with a dummy at each end. Five rows hold two M1 islands in
-# each half and a centre island between them, Md and Mr in rows 1 and 3 and dummies in rows 0, 2 and
-# 4. M2 is two rows of two 20-finger islands with Mdc and Mrc between them. Every island has its
-# sources at both ends. A drain bar and a source bar on met3 cross each island 0.5 um apart, each over
-# met2 of its own columns only, and run on across the gap between the two islands of a half; met4
+# Every M1 island is drawn as Md is: 8 gate fingers with a dummy at each end. Five rows hold two M1
+# islands in each half and a centre island between them, Md and Mr in rows 1 and 3 and dummies in rows
+# 0, 2 and 4. M2 is two rows of two 20-finger islands with Mdc and Mrc between them. Every island has
+# its sources at both ends. A drain bar and a source bar on met3 cross each island 0.5 um apart, each
+# over met2 of its own columns only, and run on across the gap between the two islands of a half; met4
 # straps tie them through the arrays. The gate bus lies below the source bus, clear of every source
 # strap.
 SHORT = ("x", "rd", "rep", "DRAIN")  # met1 only under its own bar, li along the rest

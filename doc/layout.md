@@ -279,18 +279,18 @@ build/ci_step2 for a28e28b). The replica row reads 8.67 % at ss_hot on both.
 
 ## Checks
 
-From the whole `signoff run signoff/umbgate_core.toml` in a fresh clone of
-revision b343b8d (`.ci/run`), on the layout this script draws. Every figure is
-from the drawn or extracted layout.
+From the whole `signoff run signoff/umbgate_core.toml -j 3` on the layout of
+revision 45c0f8c, in the working tree (SIGNOFF PASS). Every figure is from
+the drawn or extracted layout.
 
 | Check | Result |
 |---|---|
-| DRC | zero errors in the kit's KLayout deck and in Magic's full rules, 22 s |
-| LVS | 151 devices and 14 ports match, 21 s |
-| Extraction (capacitance only) | 4753 fF of wiring |
+| DRC | zero errors in the kit's KLayout deck and in Magic's full rules, 17 s |
+| LVS | 151 devices and 14 ports match, 18 s |
+| Extraction (capacitance only) | 4785 fF of wiring |
 | Ramp row, five corners | vgate_max_v 0.0125 to 0.0673 V (ss_hot), limit 0.3 V |
-| Layout fault | caught by LVS, 20 s |
-| Core area | 34,238 um2 |
+| Layout fault | caught by LVS, 24 s |
+| Core area | 34,556 um2 |
 
 While drawing, `make layout && signoff run signoff/umbgate_core.toml --only
 drc,lvs` runs the first two in about 40 s.
@@ -300,8 +300,14 @@ array that ties the VSS trunk of the LNA's centre column to its met3 pillar.
 Md, Mr and the dummy islands then reach VSS only through the substrate, and
 LVS fails with unmatched nets on their sources.
 
-The stability sweep of the same run on this extraction reads a least K of
-3.59 (ff_cold). Antenna and density rules were not run.
+The replica fault, tests/faults/replica_cascode_at_vdd.patch, moves Mrc's gate
+to VDD in the schematic and in the script alike. Its layout passes DRC and
+LVS, and the replica row reads 20.0 % at tt with it, against 15 % (`signoff
+sim signoff/umbgate.toml replica --corner tt -j 3` in a patched copy).
+
+The stability sweep of the CI run of b343b8d read a least K of 3.59
+(ff_cold) on the earlier M1 array, and has not been rerun on this one.
+Antenna and density rules were not run.
 
 ## RC check
 
