@@ -92,10 +92,11 @@ Four inner nets of the core's top level carry labels for the benches.
   alone, with no met1 under the bars and gate strips that cross them.
 - Each island has a drain bar and a source bar on met3, 0.5 um tall and
   0.5 um apart, each over the met2 of its own columns only and 0.25 um inside
-  the diffusion's edge, clear of the gate strips. The bars of the two islands
-  of a half are joined across their gap. The columns of the node between M1 and M2
-  (and of rd and rep, so that Md and Mr see the same) and M2's drain columns
-  carry met1 only under their own bar, with li along the rest.
+  the diffusion's edge, clear of the gate strips. The bars of the two
+  islands of a half are joined across their gap. The columns of the node
+  between M1 and M2 (and of rd and rep, so that Md and Mr see the same) and
+  M2's drain columns carry met1 only under their own bar, with li along the
+  rest.
 - In each half of the arrays the x strap (met4) lies on the side towards the
   centre and the SOURCE and DRAIN straps on the outer side, so no two straps
   of different nets run side by side. A met5 bar over the top M1 row joins the
@@ -270,7 +271,7 @@ The capacitance-only benches on the three layouts:
 | sparam s21_db | ss_hot | 11.60 dB | 11.44 dB | 11.57 dB |
 | noise nf_db | tt | 2.48 dB | 2.51 dB | 2.49 dB |
 | noise nf_db | ss_hot | 3.08 dB | 3.12 dB | 3.09 dB |
-| replica, 3 sigma of 30 samples | tt | | 10.06 % | 10.06 % |
+| replica, 3 sigma of 30 samples | tt | 10.55 % (worst corner) | 10.06 % | 10.06 % |
 
 The b8a2fa9 figures are those of the CI run of b343b8d, whose layout is the
 same. The other two columns come from `signoff sim signoff/umbgate.toml
@@ -371,17 +372,18 @@ of this revision reads the figures below, with the nominal sample only.
 | ss_cold | +2.23 % | 2.942 mA | 150.38 uA | 1.361 V |
 
 Run: `signoff sim runs/rc_check.toml replica --corner tt,ss_hot,ss_cold
---samples 0 -j 3 --out build/rc_replica`, about 3 minutes for the three
+--samples 0 -j 3 --out build/rc_replica`, 5 to 6 minutes for the three
 corners at once, extraction included. Before the tie the same bench read
 -17.65 % and 3.653 mA at tt and -15.69 % and 3.567 mA at ss_hot (table
-above). With the tie and the earlier M1 islands (3.1 um trunk, lna_vss_ohm
-1.010) it read +1.68 %, +1.77 % and +2.28 %, and on a28e28b +1.62 %,
-+1.71 % and +2.21 %. The capacitance-only nominal figure is +1.04 % at tt.
+above). With the tie and the earlier M1 islands (3778bff, 3.1 um trunk,
+lna_vss_ohm 1.010) it read +1.68 %, +1.77 % and +2.28 %, and on a28e28b
++1.62 %, +1.71 % and +2.21 %. The capacitance-only nominal figure is +1.04 %
+at tt (testmode bench, CI run of b343b8d).
 
 On the same RC netlist (build/rc_replica/netlists/umbgate_core.spice, the
 kit's nominal figures) the effective resistance from the VSS port to Md's
 eight source terminals tied together is 9.70 ohm, and 9.63 ohm to Mr's,
-where the review read 47 and 53 ohm before the tie. Most of it lies inside
+where the design review (H6) read 47 and 53 ohm before the tie. Most of it lies inside
 the island, in the licons and li of its source columns, which every M1
 island has as well: from the SOURCE port to M1's 160 source terminals the
 same netlist reads 0.639 ohm, 12.8 ohm for one twentieth of M1. The
