@@ -380,6 +380,12 @@ lna_vss_ohm 1.010) it read +1.68 %, +1.77 % and +2.28 %, and on a28e28b
 +1.62 %, +1.71 % and +2.21 %. The capacitance-only nominal figure is +1.04 %
 at tt (testmode bench, CI run of b343b8d).
 
+The noise bench on the RC extraction of this revision reads nf_db 2.67 dB at
+tt and 3.26 dB at ss_hot (pad_cap_ff 646 and 707 fF), against 2.49 and
+3.09 dB on the capacitance-only extraction (`signoff sim runs/rc_check.toml
+noise --corner tt,ss_hot -j 2 --out build/rc_noise`, about 15 minutes). The
+sparam and tlp benches were not rerun on it.
+
 On the same RC netlist (build/rc_replica/netlists/umbgate_core.spice, the
 kit's nominal figures) the effective resistance from the VSS port to Md's
 eight source terminals tied together is 9.70 ohm, and 9.63 ohm to Mr's,
@@ -389,6 +395,22 @@ island has as well: from the SOURCE port to M1's 160 source terminals the
 same netlist reads 0.639 ohm, 12.8 ohm for one twentieth of M1. The
 resistances were solved with umbgate.rc_paths.effective on the netlist's
 resistors.
+
+The same reading on the layout of b8a2fa9, extracted with resistance in the
+same way (`signoff extract runs/rc_check.toml umbgate_core`), and on this
+revision:
+
+| From the VSS port to | b8a2fa9 (ohm) | This revision (ohm) |
+|---|---|---|
+| Md's sources | 52.9 | 9.70 |
+| Mr's sources | 53.1 | 9.63 |
+| Mv's sources | 98.4 | 48.3 |
+| Rv's lower terminal | 54.9 | 21.4 |
+| M1's sources from SOURCE, times 20 | 13.6 | 12.8 |
+
+What remains on Mv and Rv is also inside the devices: a met3 strap drawn
+straight from Rv's lower head into Cb's bottom plate took only 3 ohm off
+Rv's terminal and nothing off Mv's, so it was not kept.
 
 ## The trigger drawn
 
