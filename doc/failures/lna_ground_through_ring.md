@@ -24,4 +24,8 @@ of their own. The layout script prints lna_vss_ohm from the drawn geometry.
 A 3.1 um trunk read 1.010 ohm and a 4.7 um one 0.666 ohm, and the RC replica
 bench then reads +1.64 % at tt, +1.73 % at ss_hot and +2.23 % at ss_cold,
 with the LNA at 2.94 to 2.96 mA (`signoff sim runs/rc_check.toml replica
---corner tt,ss_hot,ss_cold --samples 0 -j 3 --out build/rc_replica`).
+--corner tt,ss_hot,ss_cold --samples 0 -j 3 --out build/rc_replica`). Read
+the same way on both layouts, the effective resistance from the VSS port to
+Md's sources falls from 52.9 to 9.70 ohm, and most of what is left lies
+inside the island, as it does in every M1 island (doc/layout.md, "RC
+check").
