@@ -11,7 +11,7 @@ everything explicitly. Layer numbers come from the kit's Magic technology
 
 ## Floorplan
 
-The core is 260.1 by 131.6 um (34,238 um2, the area figure of the DRC and LVS
+The core is 262.5 by 131.6 um (34,556 um2, the area figure of the DRC and LVS
 run below). The pad lies to the left of it.
 
 - Dp (28 p+ stripes in one n-well) sits above Dn (21 n+ stripes) at the pad
@@ -40,6 +40,15 @@ run below). The pad lies to the left of it.
 - The core has one VSS. Every p+ ring is joined to the others in met1 along
   the bottom of the core, and the MIM field's met3 reaches down onto the
   clamp's top VSS bar.
+- The LNA's ground returns through the field's met3, not through that met1.
+  A met4 trunk carries the sources of Md, Mr and the centre dummies up the
+  centre column and past the ring, where a via3 array ties it to a met3
+  pillar that rises into the field. The ring's top edge joins the pillar and
+  a met3 plate on the other side of the IREF wire, which rises into the field
+  too. The VCAS branch's ring, Mv's source bar and Cb's bottom plate join a
+  met3 column at the right of the branch, which reaches the field through a
+  met3 band above the IREF and VCAS wires. Md's and Mr's sources thus return
+  to the core's VSS port, where Ls returns (lna_vss_ohm below).
 
 | Port | Metal | Place |
 |---|---|---|
@@ -64,25 +73,39 @@ Four inner nets of the core's top level carry labels for the benches.
 
 ## Matching
 
-- M1 is four rows of two 20-finger islands (2 um fingers at L 0.25). The
-  column between them holds Md in row 1, Mr in row 2 and 10-finger dummy
-  islands in rows 0 and 3, so Md and Mr sit at the centre of the array in
-  islands of their own.
+- Every M1 island is drawn as Md and Mr are: 8 gate fingers of 2 um at
+  L 0.25 with a dummy finger at each end. The kit's stress model then gives
+  M1, Md and Mr the same sa and sb, which Magic's extraction (no sa, sb) and
+  the mismatch run cannot check.
+- M1 is 20 such islands in five rows, two on each side of a centre column.
+  The centre column holds Md in row 1, Mr in row 3 and dummy islands in rows
+  0, 2 and 4, so Md and Mr sit at equal distances from the centre of M1.
 - M2 is two rows of two 20-finger islands at L 0.15, with Mdc and Mrc
-  (4 fingers each) in the same way at its centre.
-- Every island has a dummy finger at each end, tied to the island's source,
-  and its sources at both ends. Every finger has the same orientation.
+  (4 fingers each) between them, under the right side of the centre column.
+- Every island has its sources at both ends, tied to its end dummies. Every
+  finger has the same orientation.
 - Every gate finger is contacted at both ends by a poly bar with a licon row.
-- A substrate tap stripe runs down each gap between the columns.
-- Each island has a drain bar and a source bar on met3, 0.5 um apart, each
-  over the met2 of its own columns only. The columns of the node between M1
-  and M2 (and of rd and rep, so that Md and Mr see the same) and M2's drain
-  columns carry met1 only under their own bar, with li along the rest.
+  The gate strips of the inner island of each half reach the outer island's
+  strips on met2 alone, over the tap stripe between them.
+- A substrate tap stripe runs down each of the four gaps between the columns.
+  The two between the islands of a half stop below the M2 array and carry li
+  alone, with no met1 under the bars and gate strips that cross them.
+- Each island has a drain bar and a source bar on met3, 0.5 um tall and
+  0.5 um apart, each over the met2 of its own columns only and 0.25 um inside
+  the diffusion's edge, clear of the gate strips. The bars of the two
+  islands of a half are joined across their gap. The columns of the node
+  between M1 and M2 (and of rd and rep, so that Md and Mr see the same) and
+  M2's drain columns carry met1 only under their own bar, with li along the
+  rest.
 - In each half of the arrays the x strap (met4) lies on the side towards the
   centre and the SOURCE and DRAIN straps on the outer side, so no two straps
   of different nets run side by side. A met5 bar over the top M1 row joins the
   two x straps. The M1 gate bus (met3) lies below the SOURCE bus (met5), and
   no SOURCE strap crosses it.
+- The centre column's VSS trunk (met4, 4.7 um) covers the left gap and the
+  left half of the centre islands, whose source bars are 1.25 um tall, so Md
+  and Mr each reach it through 21 via3. Their drain straps and TEST run on
+  its right.
 
 ## Device recognition
 
@@ -126,7 +149,8 @@ to. Figures of this revision, in ohm:
 | VDD to the clamp drains | vdd_bus_ohm 0.045 | 0.130 | Rbus_vdd 0.15 |
 | VSS to the clamp sources | vss_bus_ohm 0.150 | 0.090 | Rbus_vss 0.1 |
 | Dp ties to VDD_ESD | vdd_esd_bus_ohm 0.116 | inside the Dp path | |
-| M1 gate | m1_gate_ohm 0.908 | not read | Rgate 1 |
+| M1 gate | m1_gate_ohm 0.947 | not read | Rgate 1 |
+| LNA ground, Md's source bar to VSS | lna_vss_ohm 0.666 | 9.70 to Md's sources, nominal (RC check) | |
 | Well spreading, high corner | dp_well_high_ohm 0.325, dn_well_high_ohm 1.414 | Magic's links 0.586 (Dp), 2.234 (Dn) | |
 
 The floor of a group is the sum of its two sides, with the well counted at
@@ -152,7 +176,17 @@ How the figures are counted:
   label at the centre counts a twelfth.
 - Contact arrays count their drawn cuts in parallel.
 - The M1 fingers count a twelfth of their poly resistance each, being
-  contacted at both ends.
+  contacted at both ends. Each gate strip of a half row carries two islands
+  to its end, and counts by the mean square of its current: its run to the
+  outer island in full, two thirds of an island on met1 and met2, and a
+  quarter of the gap on met2.
+- The LNA ground counts the via3 between Md's source bar and the trunk, the
+  trunk from that bar to a third of the way up its tie, the tie's via3
+  array, the pillar up to the field, and the field's met3 from the pillar to
+  the drop onto the clamp. The field counts its length over its height, plus
+  the spreading out of the pillar (sheet over pi, times the log of the
+  field's height over the pillar's width). Then come the drop, the via3 of
+  the clamp's top VSS bar, the via4 and the clamp's VSS plane to the label.
 
 ## Wiring capacitance
 
@@ -202,31 +236,79 @@ capacitance to VSS and between the pads. In the LNA the li and met1 of
 neighbouring source and drain columns, 0.28 um apart, and the gate poly
 beside them remain.
 
+### LNA array
+
+Pairs of the LNA nets, read the same way (sum of the C lines on each pair
+after `make layout && signoff extract signoff/umbgate_core.toml
+umbgate_core`), on the layout of b8a2fa9 (four rows of two 20-finger M1
+islands), with every M1 island of 8 fingers (a28e28b), and with the met3
+bars pulled 0.25 um inside the diffusion and li alone on the tap stripes
+between the islands of a half (this revision).
+
+| Pair | b8a2fa9 (fF) | a28e28b (fF) | This revision (fF) |
+|---|---|---|---|
+| GATE to SOURCE | 36.5 | 42.0 | 39.6 |
+| GATE to cascode | 24.3 | 25.9 | 22.0 |
+| GATE to VSS | 41.4 | 45.7 | 44.2 |
+| SOURCE to cascode | 56.6 | 64.5 | 57.4 |
+| SOURCE to VSS | 10.1 | 18.9 | 16.7 |
+| cascode to DRAIN | 23.2 | 23.2 | 21.3 |
+| GATE, all | 104.8 | 116.1 | 108.2 |
+| SOURCE, all | 104.8 | 127.4 | 115.4 |
+| cascode, all | 124.5 | 137.0 | 121.4 |
+
+Twenty islands have more ends than eight: more gate strip beside the met3
+bars, more dummies and two more tap stripes. Most of the gate's coupling to
+the cascode node and to SOURCE is lateral, from the met3 bars' edges to the
+gate strips beside them, so pulling the bars back takes off more than a met4
+shield above the gate could (doc/failures/lna_gate_shield.md).
+
+The capacitance-only benches on the three layouts:
+
+| Figure | Corner | b8a2fa9 | a28e28b | This revision |
+|---|---|---|---|---|
+| sparam s21_db | tt | 13.42 dB | 13.27 dB | 13.39 dB |
+| sparam s21_db | ss_hot | 11.60 dB | 11.44 dB | 11.57 dB |
+| noise nf_db | tt | 2.48 dB | 2.51 dB | 2.49 dB |
+| noise nf_db | ss_hot | 3.08 dB | 3.12 dB | 3.09 dB |
+| replica, 3 sigma of 30 samples | tt | 10.55 % (worst corner) | 10.06 % | 10.06 % |
+
+The b8a2fa9 figures are those of the CI run of b343b8d, whose layout is the
+same. The other two columns come from `signoff sim signoff/umbgate.toml
+replica sparam noise --corner tt,ss_hot -j 3 --out build/ci_step3` (and
+build/ci_step2 for a28e28b). The replica row reads 8.67 % at ss_hot on both.
+
 ## Checks
 
-From the whole `signoff run signoff/umbgate_core.toml` in a fresh clone of
-revision b343b8d (`.ci/run`), on the layout this script draws. Every figure is
-from the drawn or extracted layout.
+From the whole `signoff run signoff/umbgate_core.toml -j 3` on the layout of
+revision 45c0f8c, in the working tree (SIGNOFF PASS). Every figure is from
+the drawn or extracted layout.
 
 | Check | Result |
 |---|---|
-| DRC | zero errors in the kit's KLayout deck and in Magic's full rules, 22 s |
-| LVS | 151 devices and 14 ports match, 21 s |
-| Extraction (capacitance only) | 4753 fF of wiring |
+| DRC | zero errors in the kit's KLayout deck and in Magic's full rules, 17 s |
+| LVS | 151 devices and 14 ports match, 18 s |
+| Extraction (capacitance only) | 4785 fF of wiring |
 | Ramp row, five corners | vgate_max_v 0.0125 to 0.0673 V (ss_hot), limit 0.3 V |
-| Layout fault | caught by LVS, 20 s |
-| Core area | 34,238 um2 |
+| Layout fault | caught by LVS, 24 s |
+| Core area | 34,556 um2 |
 
 While drawing, `make layout && signoff run signoff/umbgate_core.toml --only
 drc,lvs` runs the first two in about 40 s.
 
-The layout fault, tests/faults/layout_mirror_tie_via.patch, leaves out the via
-stack that ties the VSS strap of the LNA's centre column to the guard ring.
+The layout fault, tests/faults/layout_mirror_tie_via.patch, leaves out the via3
+array that ties the VSS trunk of the LNA's centre column to its met3 pillar.
 Md, Mr and the dummy islands then reach VSS only through the substrate, and
 LVS fails with unmatched nets on their sources.
 
-The stability sweep of the same run on this extraction reads a least K of
-3.59 (ff_cold). Antenna and density rules were not run.
+The replica fault, tests/faults/replica_cascode_at_vdd.patch, moves Mrc's gate
+to VDD in the schematic and in the script alike. Its layout passes DRC and
+LVS, and the replica row reads 20.0 % at tt with it, against 15 % (`signoff
+sim signoff/umbgate.toml replica --corner tt -j 3` in a patched copy).
+
+The stability sweep of the CI run of b343b8d read a least K of 3.59
+(ff_cold) on the earlier M1 array, and has not been rerun on this one.
+Antenna and density rules were not run.
 
 ## RC check
 
@@ -263,9 +345,9 @@ estimates stand at the kit's high corner. The noise, S21 and S11 rows move by
 less than their margins. The replica misses its 15 % on the RC netlist, and
 the LNA draws 3.35 to 3.65 mA in place of 3 mA: the LNA guard ring, which
 holds Md's and Mr's sources, reaches VSS through about 47 ohm of met1 (H6 in
-doc/design_review.rst), which the capacitance-only extraction cannot see. It
-is listed in signoff/pending and is fixed in the LNA's second pass, with the
-ground ring tied to the VSS plane.
+doc/design_review.rst), which the capacitance-only extraction cannot see.
+The LNA ground has since been tied to the MIM field's met3 ("LNA ground on
+the RC extraction" below).
 
 Run: `make rc-check` on revision b343b8d's layout. Its replica, noise and
 sparam runs went at -j 3 into build/rc_check/rf; the two sparam runs timed
@@ -276,6 +358,59 @@ machine). The tlp runs took 59 to 67 minutes a corner, three at once, with a
 180-minute time-out. The make's own shell was ended after its first step, so
 its exit status was not kept; the tlp step it had started ran to the end, and
 each figure above is read from its run's command.log.
+
+### LNA ground on the RC extraction
+
+With the centre column's VSS trunk and the LNA ring tied into the MIM
+field's met3 (lna_vss_ohm 0.666), the replica bench on the RC extraction
+of this revision reads the figures below, with the nominal sample only.
+
+| Corner | error_pct | ilna_ma | itest_ua | vcas_v |
+|---|---|---|---|---|
+| tt | +1.64 % | 2.962 mA | 150.51 uA | 1.309 V |
+| ss_hot | +1.73 % | 2.958 mA | 150.44 uA | 1.358 V |
+| ss_cold | +2.23 % | 2.942 mA | 150.38 uA | 1.361 V |
+
+Run: `signoff sim runs/rc_check.toml replica --corner tt,ss_hot,ss_cold
+--samples 0 -j 3 --out build/rc_replica`, 5 to 6 minutes for the three
+corners at once, extraction included. Before the tie the same bench read
+-17.65 % and 3.653 mA at tt and -15.69 % and 3.567 mA at ss_hot (table
+above). With the tie and the earlier M1 islands (3778bff, 3.1 um trunk,
+lna_vss_ohm 1.010) it read +1.68 %, +1.77 % and +2.28 %, and on a28e28b
++1.62 %, +1.71 % and +2.21 %. The capacitance-only nominal figure is +1.04 %
+at tt (testmode bench, CI run of b343b8d).
+
+The noise bench on the RC extraction of this revision reads nf_db 2.67 dB at
+tt and 3.26 dB at ss_hot (pad_cap_ff 646 and 707 fF), against 2.49 and
+3.09 dB on the capacitance-only extraction (`signoff sim runs/rc_check.toml
+noise --corner tt,ss_hot -j 2 --out build/rc_noise`, about 15 minutes). The
+sparam and tlp benches were not rerun on it.
+
+On the same RC netlist (build/rc_replica/netlists/umbgate_core.spice, the
+kit's nominal figures) the effective resistance from the VSS port to Md's
+eight source terminals tied together is 9.70 ohm, and 9.63 ohm to Mr's,
+where the design review (H6) read 47 and 53 ohm before the tie. Most of it lies inside
+the island, in the licons and li of its source columns, which every M1
+island has as well: from the SOURCE port to M1's 160 source terminals the
+same netlist reads 0.639 ohm, 12.8 ohm for one twentieth of M1. The
+resistances were solved with umbgate.rc_paths.effective on the netlist's
+resistors.
+
+The same reading on the layout of b8a2fa9, extracted with resistance in the
+same way (`signoff extract runs/rc_check.toml umbgate_core`), and on this
+revision:
+
+| From the VSS port to | b8a2fa9 (ohm) | This revision (ohm) |
+|---|---|---|
+| Md's sources | 52.9 | 9.70 |
+| Mr's sources | 53.1 | 9.63 |
+| Mv's sources | 98.4 | 48.3 |
+| Rv's lower terminal | 54.9 | 21.4 |
+| M1's sources from SOURCE, times 20 | 13.6 | 12.8 |
+
+What remains on Mv and Rv is also inside the devices: a met3 strap drawn
+straight from Rv's lower head into Cb's bottom plate took only 3 ohm off
+Rv's terminal and nothing off Mv's, so it was not kept.
 
 ## The trigger drawn
 
