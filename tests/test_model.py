@@ -351,7 +351,7 @@ def test_fitted_nfet_predicts_its_degenerated_noise(tmp_path):
     header.write_text(f".lib {LIBRARY} tt\n.temp 27\n")
     environment = {"header": str(header)}
     devices = [model_bench.Device("xm1", ("cascode", "gate", "source", "vss"), "sky130_fd_pr__nfet_01v8",
-                                  "w=320 l=0.25 nf=160 ad=46.4 as=47.0 pd=364 ps=368")]
+                                  "w=320 l=0.25 nf=160 ad=46.4 as=58.0 pd=366.4 ps=458.0")]
     bias = {"g": 0.8, "d": 0.45, "s": 0.0}
     transistor = model_bench.run_transistor(environment, tmp_path, devices,
                                             {"gate": "g", "cascode": "d", "source": "s"}, bias, 0.0, "m", 0)
