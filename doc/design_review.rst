@@ -7,7 +7,8 @@ first cut was then read with its figures in hand (F1 to F7), and the plan for
 the drawn core, the model and the test-mode level was read again (G1 to G5).
 Deriving the production limits found one more (P1). A review of the built
 design (H1 to H12) is being closed in parts: the protection's findings H7,
-H8, H11 and H12 are below, and H1 to H6, H9 and H10 are still open. Each
+H8, H11 and H12 and the LNA's H6, H9 and H10 are below, and H1 to H5 are
+still open. Each
 finding below is kept with the failing case that showed it, how serious it
 is, what we changed, and the test or run that now covers it. Severity is *serious* where a row of the
 specification would be missed, and *minor* where a figure reads a little off.
@@ -276,6 +277,23 @@ specification would be missed, and *minor* where a figure reads a little off.
        the replica bin alone.
      - ``make test-limits``, which counts the mismatch samples that each
        screen passes (doc/test_limits.md, doc/test_procedure.md).
+   * - H6
+     - The replica bench on the core extracted with resistance: -17.65 % at
+       tt and -15.69 % at ss_hot with the LNA at 3.65 and 3.57 mA, because
+       the guard ring that held Md's and Mr's sources reached VSS through a
+       single-cut via stack and 81 um of 0.41 um met1 (about 47 ohm), which
+       capacitance-only extraction cannot see.
+     - serious
+     - The centre column's VSS is a 4.7 um met4 trunk tied by a via3 array
+       to a met3 pillar in the MIM field's met3 (VSS), which joins the
+       clamp's VSS bar, so Md's and Mr's sources return to the core's VSS
+       port where Ls returns. The ring's top edge and the VCAS branch's ring
+       join the same met3. The layout script prints ``lna_vss_ohm``
+       (0.666 ohm from the drawn geometry, doc/failures/lna_ground_through_ring.md).
+     - ``make rc-check`` on the RC netlist of revision daa9966: the replica
+       (nominal sample) at +1.65 % at tt and +1.73 % at ss_hot, with the LNA
+       at 2.961 and 2.957 mA, against +1.0 to +1.6 % on the
+       capacitance-only extraction (doc/layout.md, doc/bias_design.md).
    * - H7
      - +0.5 A at ss_cold with the level's diode and rail estimates taken at
        the kit's high-corner contact and sheet figures (Rdp 2.13, Rdn 4.90,
@@ -314,6 +332,36 @@ specification would be missed, and *minor* where a figure reads a little off.
        +0.5 A and -0.5 A) at every corner with its own rows: +3.60 to
        +4.15 V (worst ff_cold) and at most -3.26 V in the CI run of b343b8d; the ramp and leakage
        rows at every corner (0.067 V at ss_hot, 0.545 uA at ff_hot).
+   * - H9
+     - S21 across 2.40 to 2.48 GHz at ss_hot on the extracted core: the high
+       MIM corner pulled the gain's peak below 2.30 GHz, so S21 read 11.60 dB
+       at 2.44 GHz and 11.06 dB at 2.48 GHz on the redrawn ladders (10.83 dB
+       at 2.48 GHz on the earlier ones).
+     - serious
+     - Retuned with the extraction in place, at the same 3 mA: Ld 3.9 nH
+       (Q 8, Rp 478 ohm), C1 plates 17.75 um, C2 plates 25 um, Lg 7.75 nH.
+       The set first taken from the review (Ld 3.6 nH, C1 19 um, C2 26 um,
+       Lg 7.5 nH) put the load tank below the band on the redrawn ladders
+       (doc/failures/retune_tank_below_band.md). A met4 shield over M1's gate
+       strips changed the gate to cascode coupling by 0.03 fF and was left
+       out. The M1 array's met3 bars now stop 0.25 um inside the diffusion,
+       which took 3.9 fF off it (doc/failures/lna_gate_shield.md). The
+       model's bias window widened from 2.75 to 4.94 mA to 1.84 to 4.94 mA,
+       which is the S21 half of H4.
+     - Own rows ``s21_margin`` (S21 at 2.44 GHz at least 12.5 dB) and
+       ``s21_band`` (least S21 over the band at least 12.0 dB) at every
+       corner on the extracted core: CI_S21.
+   * - H10
+     - The pad's 404 fF at ss_hot (now 572 to 699 fF on the redrawn ladders)
+       is mostly absorbed by the match. Removing the wiring share raised NF
+       and cost S21, so the own 250 fF row measures a proxy rather than what
+       NF and S11 need.
+     - minor
+     - None in the design. The own pad_capacitance row stays listed as
+       missed in signoff/pending, and the retune of H9 was made with the pad
+       as it is. NF and S11, the specification's rows, are what it protects.
+     - The noise bench's ``pad_cap_ff`` at every corner beside the nf, s11
+       and s21 rows: CI_PAD.
    * - H11
      - The tlp bench at ss_cold: open-circuit levels of 28 V and -26.5 V
        through 50 ohm, set for a 3.0 V and a 1.5 V pad, delivered 0.495 A and

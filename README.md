@@ -21,7 +21,7 @@ by layout/umbgate_core.py; the coils, the DC block, the divider and the test
 mux stay schematic in the level above.
 
 ```
- chip VDD ----+---------------------------+----------------------- Ld 3 nH (Q 8) --+
+ chip VDD ----+---------------------------+--------------------- Ld 3.9 nH (Q 8) --+
               | 0.15 ohm                   |                                        |
   +- - - - - -|- - - - - - - - - umbgate_core (drawn) - - - - - - - - - - - - - - -|- - +
   |        VDD_ESD                        VDD                                      DRAIN |
@@ -35,7 +35,7 @@ mux stay schematic in the level above.
   |           |            |                replica Mr, Mrc -> TEST             SOURCE   |
   +- - - - - -|- - - - - - | - - - - - - - - - - - - - - - - - - - - - - - - - - -|- - - +
            2.0 ohm      4.35 ohm      VSS -- 0.1 ohm -- chip VSS        Ls 0.5 nH to core VSS
-              +---- PAD ---+-- Lg 8 nH -- Cdc -- Rgate 1 ohm -- GATE
+              +---- PAD ---+-- Lg 7.75 nH -- Cdc -- Rgate 1 ohm -- GATE
                      |
              50 ohm source, 35 fF pad metal          C1, C2 divider from DRAIN -- RFOUT (50 ohm)
 

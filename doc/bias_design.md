@@ -12,6 +12,36 @@ stacked on an 11 kohm res_high_po, fed through a pfet mirror from two Md
 fingers (about 38 uA, twice). The drains of M1, Md and Mr then sit at the drop
 across that resistor, 0.37 to 0.42 V at every corner.
 
+## Ground
+
+Md's and Mr's sources must sit where M1's source coil returns, the core's
+VSS port, because every millivolt between them moves M1's current by about
+1.2 % (gm/ID near 12). The mirror branches put about 0.34 mA through that
+ground. In the drawn core the centre column of the LNA array, which holds Md,
+Mr and their dummies, has a 4.7 um met4 trunk tied by a via3 array to a met3
+pillar in the MIM field's met3, the decap's bottom plate, which is VSS and
+joins the clamp's VSS bar. The layout script prints the path from the drawn
+geometry as `lna_vss_ohm` (0.666 ohm). The first drawing reached VSS
+through a single-cut via stack and 81 um of 0.41 um met1 instead, about
+47 ohm, which only an extraction with resistance shows
+(doc/failures/lna_ground_through_ring.md).
+
+| Layout | Corner | error_pct | ilna_ma |
+|---|---|---|---|
+| guard ring through met1 (b343b8d) | tt | -17.65 % | 3.653 |
+| guard ring through met1 (b343b8d) | ss_hot | -15.69 % | 3.567 |
+| met4 trunk into the field | tt | +1.65 % | 2.961 |
+| met4 trunk into the field | ss_hot | +1.73 % | 2.957 |
+| met4 trunk into the field (45c0f8c) | ss_cold | +2.23 % | 2.942 |
+
+These are the replica bench on the core extracted with resistance, nominal
+sample, no mismatch, with the level's protection estimates taken out
+(umbgate/rc_bench.py). The first two rows are from `make rc-check` on
+b343b8d's layout, the next two from `make rc-check` on revision daa9966, and the
+last from `signoff sim runs/rc_check.toml replica --corner ss_cold --samples
+0` on revision 45c0f8c, whose LNA layout is the same. On the
+capacitance-only extraction the same figure is +1.0 to +1.6 %.
+
 ## Test mux
 
 | Switch | On | Off |

@@ -12,11 +12,11 @@ current on TEST and the leakage with the LNA off (doc/test_procedure.md).
 ## Block diagram
 
 ```
-   VDD ──┬──────────────┬────────────────────────────────────── Ld 3 nH (Q 8) ─┐
+   VDD ──┬──────────────┬──────────────────────────────────── Ld 3.9 nH (Q 8) ─┐
          │  rail_trigger ─► rail_clamp, supply_decap (VDD to VSS)              │
         Dp                                                                    M2 ◄─ VCAS or VSS
          │                                                                     │
-  PAD ───┼── Lg 8 nH (Q 15) ── Cdc ── Rgate ── M1 gate ◄── Rb ◄── bias switch  │── C1, C2 ── RFOUT
+  PAD ───┼── Lg 7.75 nH (Q 15) ─ Cdc ─ Rgate ─ M1 gate ◄── Rb ◄── bias switch  │── C1, C2 ── RFOUT
          │                               M1 source ── Ls 0.5 nH (Q 15) ── VSS  │
         Dn                                                                    M1
          │
