@@ -111,9 +111,22 @@ prints.
 | ff_cold | +0.85 % | 3.53 % | -9.73 % | +11.43 % | 11.43 % | 3.41 % |
 | tt | +0.99 % | 3.08 % | -8.26 % | +10.24 % | 10.24 % | 2.98 % |
 
+After the mirror's ground was tied to the MIM field's met3 and M1 was
+redrawn as 20 islands of 8 fingers, ss_cold was run again the same way
+(`signoff sim signoff/umbgate.toml replica --corner ss_cold --samples 300
+-j 2 --out build/replica_300_ss_cold` on revision daa9966, 20 minutes on two
+cores):
+
+| Corner | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Row figure | LNA current sigma |
+|---|---|---|---|---|---|---|
+| ss_cold | +1.60 % | 3.50 % | -8.89 % | +12.09 % | 12.09 % | 3.36 % |
+
+Sigma moved by 2 %, within what 300 samples can tell apart. tt and ff_cold
+were not rerun on this layout.
+
 With 300 samples sigma is known to about 4 % of itself, so the worst figure,
-11.8 % at ss_cold, stands within about 0.5 %. That is under 13 %, above which
-M1, Md and Mr would have to grow together, but about 0.8 % above the 11 %
+12.1 % at ss_cold, stands within about 0.5 %. That is under 13 %, above which
+M1, Md and Mr would have to grow together, but about 1.1 % above the 11 %
 allotted to the replica's error. Sigma is about a fifth above the
 schematic's, as F1 expected for fingers drawn as separate devices. The same
 runs on the schematic of 042b1e7, before the core was drawn, read:

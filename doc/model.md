@@ -82,21 +82,23 @@ review figures.
 
 ## Results
 
-The model bench ran at the five corners on the extracted core with
-`signoff sim signoff/umbgate.toml model --corner tt,ss_cold,ss_hot,ff_hot,ff_cold -j 3`,
-and a whole `signoff run signoff/umbgate.toml` read the same nf_error_db at
-every corner. The "spice" columns come from the whole-input transistor run in
-the same command, which is the noise bench's circuit with the mode pins as DC
-sources at 0 V. Its NF equals the noise bench's figures from the last whole
-sign-off at every corner to the fourth decimal.
+The model bench ran at the five corners on the extracted core (command
+below the table). The "spice" columns come from the whole-input transistor
+run in the same command, which is the noise bench's circuit with the mode
+pins as DC sources at 0 V. Its NF and S21 equal those of the noise and sparam
+benches on the same revision at every corner to the fourth decimal.
 
 | Corner | nf_error_db | Model NF | Spice NF | Model S21 | Spice S21 | Model S11 | Spice S11 | Model pad | Spice pad |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | +0.0043 | 2.468 dB | 2.464 dB | 13.14 dB | 13.20 dB | -11.89 dB | -11.73 dB | 380 fF | 373 fF |
-| ss_cold | +0.0040 | 1.897 dB | 1.893 dB | 12.68 dB | 12.74 dB | -12.77 dB | -12.73 dB | 393 fF | 394 fF |
-| ss_hot | +0.0064 | 3.069 dB | 3.062 dB | 11.34 dB | 11.40 dB | -12.21 dB | -12.25 dB | 403 fF | 404 fF |
-| ff_hot | +0.0040 | 2.928 dB | 2.924 dB | 12.65 dB | 12.70 dB | -11.01 dB | -10.78 dB | 363 fF | 350 fF |
-| ff_cold | +0.0025 | 1.823 dB | 1.820 dB | 13.99 dB | 14.05 dB | -11.61 dB | -11.29 dB | 356 fF | 340 fF |
+| tt | +0.0035 | 2.450 dB | 2.447 dB | 14.47 dB | 14.58 dB | -16.00 dB | -15.99 dB | 657 fF | 635 fF |
+| ss_cold | +0.0032 | 1.882 dB | 1.879 dB | 14.63 dB | 14.76 dB | -20.08 dB | -19.49 dB | 683 fF | 676 fF |
+| ss_hot | +0.0052 | 3.049 dB | 3.044 dB | 13.32 dB | 13.43 dB | -17.19 dB | -17.75 dB | 704 fF | 699 fF |
+| ff_hot | +0.0032 | 2.912 dB | 2.909 dB | 13.48 dB | 13.54 dB | -13.51 dB | -13.37 dB | 622 fF | 592 fF |
+| ff_cold | +0.0019 | 1.808 dB | 1.806 dB | 14.80 dB | 14.87 dB | -15.00 dB | -14.75 dB | 607 fF | 572 fF |
+
+These are from revision 57123b4 (Ld 3.9 nH, Lg 7.75 nH, the redrawn ladders
+and the LNA array of 20 islands), `signoff sim signoff/umbgate.toml model
+--corner tt,ss_cold,ss_hot,ff_hot,ff_cold -j 2 --out build/final_model`.
 
 S11 is the worst over 2.40 to 2.48 GHz. A corner takes 10 to 20 s. On the
 schematic core (`--schematic`, tt) nf_error_db was +0.0008.
@@ -104,9 +106,11 @@ schematic core (`--schematic`, tt) nf_error_db was +0.0008.
 The remaining differences come from parts the cascade leaves out:
 
 - VDD moves with the drain current through the bench's 0.5 ohm feed, and Dp
-  sees that movement. With the feed shorted in a copy of the ff_cold deck the
-  transistor pad capacitance read 358 fF against the model's 356 fF, so the
-  pad and S11 differences at the fast corners are this coupling.
+  sees that movement. On the earlier ladders, with the feed shorted in a copy
+  of the ff_cold deck, the transistor pad capacitance read 358 fF against the
+  model's 356 fF, so the pad and S11 differences at the fast corners were
+  this coupling. On the redrawn ladders the pad differs by up to 35 fF at
+  ff_cold, and that copy has not been run again.
 - The test mux on CASG and the mirror behind BIASSW are left out. With the
   bypass in place they do not show, but under the planted fault below they
   put the model's S21 0.5 to 0.8 dB under the transistor run's.
@@ -121,7 +125,7 @@ At each corner it runs the whole input's operating point at reference
 currents for LNA currents of 1.0 to 5.0 mA in 0.5 mA steps, fits M1 and M2
 at each, and evaluates the model there. It then scales the whole pad shunt
 (diodes, wiring and metal together) to 50 to 300 fF at the nominal bias, with
-Lg left at 8 nH. Each corner writes model_sweep.csv and model_window.csv in
+Lg left at its 7.75 nH. Each corner writes model_sweep.csv and model_window.csv in
 its run folder, and `python3 -m umbgate.model_plot build/model_sweep` draws
 the figures below and prints the bias window. The run was
 `signoff sim runs/model_sweep.toml model_sweep --corner tt,ss_cold,ss_hot,ff_hot,ff_cold -j 3 --out build/model_sweep`,
@@ -144,35 +148,40 @@ at most 0.004 dB and NF by 0.0006 dB.
 
 | Corner | Window | Swept |
 |---|---|---|
-| tt | 1.88 to 4.95 mA | 1.03 to 4.95 mA |
-| ss_cold | 2.01 to 4.95 mA | 1.02 to 4.95 mA |
-| ss_hot | 2.75 to 4.96 mA | 1.02 to 4.96 mA |
-| ff_hot | 2.14 to 4.95 mA | 1.03 to 4.95 mA |
-| ff_cold | 1.58 to 4.94 mA | 1.03 to 4.94 mA |
+| tt | 1.46 to 4.95 mA | 1.03 to 4.95 mA |
+| ss_cold | 1.37 to 4.95 mA | 1.02 to 4.95 mA |
+| ss_hot | 1.83 to 4.96 mA | 1.02 to 4.96 mA |
+| ff_hot | 1.84 to 4.95 mA | 1.03 to 4.95 mA |
+| ff_cold | 1.37 to 4.94 mA | 1.03 to 4.94 mA |
 
-At every corner together the window is 2.75 to 4.94 mA. S21 at ss_hot sets
-the lower edge, and the upper edge is the end of the sweep, not a limit. The
-mirror's ratio falls a little at low current, so the targets of 1.0 and
-5.0 mA were reached as 1.02 to 1.03 mA and 4.94 to 4.96 mA.
+At every corner together the window is 1.84 to 4.94 mA. S21 at ff_hot and
+ss_hot sets the lower edge, and the upper edge is the end of the sweep, not a
+limit. The mirror's ratio falls a little at low current, so the targets of
+1.0 and 5.0 mA were reached as 1.02 to 1.03 mA and 4.94 to 4.96 mA. Before
+the receive margin was retuned (Ld 3 nH, Lg 8 nH) the window was 2.75 to
+4.94 mA, with S21 at ss_hot setting its lower edge. The run was on revision
+57123b4.
 
 ## Planted fault
 
 tests/faults/cascode_bypass_plates.patch draws both bypass plates 3 by 3 um
 in place of 30 by 30 um in circuits/lna_passives.sp, a schematic cell, so the
 patch alone reaches every bench. M2's gate then follows its source, and the
-model reads the smaller plates from its MIM run. In a patched copy of the
-project, with the model bench at the five corners:
+model reads the smaller plates from its MIM run. In a patched copy of
+revision d2e9c9c (the present tuning on the earlier LNA array), with the
+model bench at three corners:
 
 | Corner | Model S21 | Spice S21 | Model NF | Spice NF |
 |---|---|---|---|---|
-| tt | 8.95 dB | 9.63 dB | 2.76 dB | 2.90 dB |
-| ss_cold | 8.70 dB | 9.21 dB | 2.14 dB | 2.25 dB |
-| ss_hot | 7.44 dB | 8.04 dB | 3.48 dB | 3.61 dB |
-| ff_hot | 8.82 dB | 9.64 dB | 3.25 dB | 3.41 dB |
-| ff_cold | 10.11 dB | 10.78 dB | 2.02 dB | 2.14 dB |
+| tt | 9.80 dB | 10.66 dB | 2.73 dB | 2.87 dB |
+| ss_hot | 8.61 dB | 9.39 dB | 3.45 dB | 3.58 dB |
+| ff_hot | 9.49 dB | 10.47 dB | 3.22 dB | 3.38 dB |
 
-The own row model_s21 (at least 11 dB) fails at all five corners, and the
-whole `signoff run signoff/umbgate.toml` reports the fault caught by it.
+The own row model_s21 (at least 11 dB) fails at all three. ss_cold and
+ff_cold were not run in the copy; on the earlier tuning (Ld 3 nH) the fault
+read 8.70 and 10.11 dB there. The whole `signoff run signoff/umbgate.toml`
+reruns the row at every corner under the patch and reports the fault caught
+by it.
 
 ## Tests
 
