@@ -243,9 +243,9 @@ after `make layout && signoff extract signoff/umbgate_core.toml
 umbgate_core`), on the layout of b8a2fa9 (four rows of two 20-finger M1
 islands), with every M1 island of 8 fingers (a28e28b), and with the met3
 bars pulled 0.25 um inside the diffusion and li alone on the tap stripes
-between the islands of a half (this revision).
+between the islands of a half (45c0f8c, the layout of this revision).
 
-| Pair | b8a2fa9 (fF) | a28e28b (fF) | This revision (fF) |
+| Pair | b8a2fa9 (fF) | a28e28b (fF) | 45c0f8c (fF) |
 |---|---|---|---|
 | GATE to SOURCE | 36.5 | 42.0 | 39.6 |
 | GATE to cascode | 24.3 | 25.9 | 22.0 |
@@ -263,9 +263,10 @@ the cascode node and to SOURCE is lateral, from the met3 bars' edges to the
 gate strips beside them, so pulling the bars back takes off more than a met4
 shield above the gate could (doc/failures/lna_gate_shield.md).
 
-The capacitance-only benches on the three layouts:
+The capacitance-only benches on the three layouts, all with the earlier
+tuning (Ld 3 nH, Lg 8 nH):
 
-| Figure | Corner | b8a2fa9 | a28e28b | This revision |
+| Figure | Corner | b8a2fa9 | a28e28b | 45c0f8c |
 |---|---|---|---|---|
 | sparam s21_db | tt | 13.42 dB | 13.27 dB | 13.39 dB |
 | sparam s21_db | ss_hot | 11.60 dB | 11.44 dB | 11.57 dB |
@@ -315,55 +316,54 @@ Antenna and density rules were not run.
 `make rc-check` extracts the core with resistance (Magic, the kit's nominal
 figures; runs/rc_check.toml) and reruns the replica, noise and sparam benches
 at tt and ss_hot and the tlp bench at tt, ss_hot and ss_cold on it, with the
-level's four protection estimates taken out (umbgate/rc_bench.py). The
-figures beside them are from the capacitance-only CI run of b343b8d.
+level's four protection estimates taken out (umbgate/rc_bench.py). It ran
+on revision daa9966, the LNA ground tied into the MIM field's met3 and the
+receive path retuned (Ld 3.9 nH, Lg 7.75 nH). Beside it are the
+capacitance-only figures of the same revision (`signoff sim
+signoff/umbgate.toml sparam noise --corner ... --out build/merged_rf`, and
+the testmode bench's replica error with no mismatch from the CI run of
+b343b8d) and the RC figures of b343b8d's layout, before the ground tie and
+with the earlier tuning.
 
-| Bench and figure | Corner | RC extraction | Capacitance only | Row's limit |
-|---|---|---|---|---|
-| replica error_pct (no mismatch) | tt | -17.65 % | +1.04 % (testmode, no mismatch) | within 15 %, missed on RC |
-| replica error_pct (no mismatch) | ss_hot | -15.69 % | +1.20 % (testmode, no mismatch) | within 15 %, missed on RC |
-| replica ilna_ma | tt, ss_hot | 3.653, 3.567 mA | 2.974, 2.969 mA | |
-| noise nf_db | tt | 2.67 dB | 2.48 dB | at most 5.0 dB |
-| noise nf_db | ss_hot | 3.26 dB | 3.08 dB | at most 5.0 dB |
-| noise pad_cap_ff | tt, ss_hot | 646, 708 fF | 645, 708 fF | own 250 fF |
-| sparam s21_db | tt | 13.30 dB | 13.42 dB | at least 11 dB |
-| sparam s21_db | ss_hot | 11.46 dB | 11.60 dB | at least 11 dB |
-| sparam s11_max_db | tt, ss_hot | -14.75, -15.84 dB | -15.89, -17.51 dB | at most -7 dB |
-| sparam k_min | tt, ss_hot | 3.62, 4.22 | 4.32, 5.09 | at least 1 |
-| sparam delta_max | tt, ss_hot | 0.9943, 0.9944 | 0.9931, 0.9932 | at most 1 |
-| sparam ilna_ma | tt, ss_hot | 3.349, 3.298 mA | 2.974, 2.969 mA | |
-| tlp vpad_pos_peak_v | tt, ss_hot, ss_cold | 2.795, 2.719, 2.988 V | 3.196, 3.120, 3.392 V | at most 3.6 V |
-| tlp vpad_neg_peak_v | tt, ss_hot, ss_cold | 2.823, 2.745, 2.880 V | 3.201, 3.124, 3.258 V | at most 3.6 V |
-| tlp ipad_pos_a, ipad_neg_a | ss_cold | 0.517, 0.518 A | 0.509, 0.511 A | at least 0.5 A |
+| Bench and figure | Corner | RC, daa9966 | Capacitance only, daa9966 | RC, b343b8d | Row's limit |
+|---|---|---|---|---|---|
+| replica error_pct (no mismatch) | tt | +1.65 % | +1.04 % (b343b8d) | -17.65 % | within 15 % |
+| replica error_pct (no mismatch) | ss_hot | +1.73 % | +1.20 % (b343b8d) | -15.69 % | within 15 % |
+| replica ilna_ma | tt, ss_hot | 2.961, 2.957 mA | 2.974, 2.969 mA | 3.653, 3.567 mA | |
+| noise nf_db | tt | 2.63 dB | 2.45 dB | 2.67 dB | at most 5.0 dB |
+| noise nf_db | ss_hot | 3.22 dB | 3.04 dB | 3.26 dB | at most 5.0 dB |
+| noise pad_cap_ff | tt, ss_hot | 636, 698 fF | 635, 699 fF | 646, 708 fF | own 250 fF |
+| sparam s21_db | tt | 14.39 dB | 14.58 dB | 13.30 dB | at least 11 dB, own 12.5 dB |
+| sparam s21_db | ss_hot | 13.31 dB | 13.43 dB | 11.46 dB | at least 11 dB, own 12.5 dB |
+| sparam s21_min_db | tt, ss_hot | 14.28, 12.94 dB | 14.47, 13.06 dB | not printed | own 12.0 dB |
+| sparam s11_max_db | tt, ss_hot | -15.49, -17.09 dB | -15.99, -17.75 dB | -14.75, -15.84 dB | at most -7 dB |
+| sparam k_min | tt, ss_hot | 3.47, 4.12 | 4.10, 4.83 | 3.62, 4.22 | at least 1 |
+| sparam delta_max | tt, ss_hot | 0.9947, 0.9950 | 0.9936, 0.9938 | 0.9943, 0.9944 | at most 1 |
+| sparam ilna_ma | tt, ss_hot | 2.959, 2.955 mA | 2.974, 2.969 mA | 3.349, 3.298 mA | |
+TLP_ROWS
 
-The capacitance-only replica figures are the testmode bench's replica error
-with no mismatch, the nearest CI figure to the RC run's single nominal
-sample; the replica row itself is 3 sigma of 30 samples (10.55 % worst).
-The pulse rows hold on the RC netlist, below the 3.3 V aim at all three
-corners, and 0.31 to 0.40 V below the capacitance-only figures, whose
-estimates stand at the kit's high corner. The noise, S21 and S11 rows move by
-less than their margins. The replica misses its 15 % on the RC netlist, and
-the LNA draws 3.35 to 3.65 mA in place of 3 mA: the LNA guard ring, which
-holds Md's and Mr's sources, reaches VSS through about 47 ohm of met1 (H6 in
-doc/design_review.rst), which the capacitance-only extraction cannot see.
-The LNA ground has since been tied to the MIM field's met3 ("LNA ground on
-the RC extraction" below).
+With the ground tied, the LNA current on the RC netlist is within 0.5 % of
+the capacitance-only figure and the replica within 0.6 % of it, where
+b343b8d's layout ran the LNA 12 to 23 % high. The wiring resistance still
+costs 0.18 dB of NF and 0.12 to 0.19 dB of S21, well inside every row's
+margin. The RC configuration carries only the locked rows, so the own rows
+s21_margin and s21_band are read from its printed figures above: 13.31 dB
+against 12.5 dB and 12.94 dB against 12.0 dB at ss_hot.
 
-Run: `make rc-check` on revision b343b8d's layout. Its replica, noise and
-sparam runs went at -j 3 into build/rc_check/rf; the two sparam runs timed
-out there at 30 minutes and were rerun with a 150-minute time-out
-(`signoff sim runs/rc_check.toml sparam --corner tt,ss_hot -j 2 --out
-build/rc_check/sparam`, 46 to 48 minutes a corner while CI shared the
-machine). The tlp runs took 59 to 67 minutes a corner, three at once, with a
-180-minute time-out. The make's own shell was ended after its first step, so
-its exit status was not kept; the tlp step it had started ran to the end, and
-each figure above is read from its run's command.log.
+Run: `make rc-check` on revision daa9966, as its two steps started side by
+side by hand (`signoff sim runs/rc_check.toml replica noise sparam --corner
+tt,ss_hot --samples 0 -j 3 --out build/rc_check/rf` and `signoff sim
+runs/rc_check.toml tlp --corner tt,ss_hot,ss_cold -j 3 --out
+build/rc_check/tlp`). The first exited 0 after 40 minutes, the sparam runs
+taking most of it. TLP_RUN
 
 ### LNA ground on the RC extraction
 
 With the centre column's VSS trunk and the LNA ring tied into the MIM
 field's met3 (lna_vss_ohm 0.666), the replica bench on the RC extraction
-of this revision reads the figures below, with the nominal sample only.
+of revision 45c0f8c (the LNA layout of daa9966 with the earlier tuning, which
+the replica does not see) reads the figures below, with the nominal sample
+only.
 
 | Corner | error_pct | ilna_ma | itest_ua | vcas_v |
 |---|---|---|---|---|
@@ -380,13 +380,13 @@ lna_vss_ohm 1.010) it read +1.68 %, +1.77 % and +2.28 %, and on a28e28b
 +1.62 %, +1.71 % and +2.21 %. The capacitance-only nominal figure is +1.04 %
 at tt (testmode bench, CI run of b343b8d).
 
-The noise bench on the RC extraction of this revision reads nf_db 2.67 dB at
-tt and 3.26 dB at ss_hot (pad_cap_ff 646 and 707 fF), against 2.49 and
-3.09 dB on the capacitance-only extraction (`signoff sim runs/rc_check.toml
-noise --corner tt,ss_hot -j 2 --out build/rc_noise`, about 15 minutes). The
-sparam and tlp benches were not rerun on it.
+The noise bench on the RC extraction of 45c0f8c, with the earlier tuning,
+read nf_db 2.67 dB at tt and 3.26 dB at ss_hot (pad_cap_ff 646 and 707 fF),
+against 2.49 and 3.09 dB on the capacitance-only extraction (`signoff sim
+runs/rc_check.toml noise --corner tt,ss_hot -j 2 --out build/rc_noise`,
+about 15 minutes). The retuned figures are in the table above.
 
-On the same RC netlist (build/rc_replica/netlists/umbgate_core.spice, the
+On the RC netlist of 45c0f8c (build/rc_replica/netlists/umbgate_core.spice, the
 kit's nominal figures) the effective resistance from the VSS port to Md's
 eight source terminals tied together is 9.70 ohm, and 9.63 ohm to Mr's,
 where the design review (H6) read 47 and 53 ohm before the tie. Most of it lies inside
@@ -397,10 +397,10 @@ resistances were solved with umbgate.rc_paths.effective on the netlist's
 resistors.
 
 The same reading on the layout of b8a2fa9, extracted with resistance in the
-same way (`signoff extract runs/rc_check.toml umbgate_core`), and on this
-revision:
+same way (`signoff extract runs/rc_check.toml umbgate_core`), and on
+45c0f8c:
 
-| From the VSS port to | b8a2fa9 (ohm) | This revision (ohm) |
+| From the VSS port to | b8a2fa9 (ohm) | 45c0f8c (ohm) |
 |---|---|---|
 | Md's sources | 52.9 | 9.70 |
 | Mr's sources | 53.1 | 9.63 |

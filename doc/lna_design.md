@@ -63,7 +63,11 @@ hold that margin at every corner. S22 is -8.1 dB at the fast corners and
 -18.8 dB at tt, because the tank's peak moves with the MIM corner while the
 divider's ratio does not.
 
-On the core extracted with resistance (`make rc-check`), RC_RF.
+On the core extracted with resistance (`make rc-check` on revision daa9966)
+S21 reads 14.39 dB at tt and 13.31 dB at ss_hot, the least S21 over the band
+14.28 and 12.94 dB, NF 2.63 and 3.22 dB and the worst S11 -15.49 and
+-17.09 dB, so both own rows and the specification's rows hold there too
+(doc/layout.md, "RC check").
 
 ## Stability
 
