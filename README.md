@@ -123,15 +123,27 @@ by 131.6 um).
 
 ![Core layout](doc/umbgate_core_layout.png)
 
-The pad capacitance misses the project's own 250 fF budget by more than
-before: 708 fF at ss_hot, against 404 fF with the earlier ladders. The diode
-ladders were redrawn with twice the stripes and strapped wiring so that the
-pulse rows hold with honest resistances (doc/esd_sizing.md). NF, S21 and S11
-are met with it, and S21 at ss_hot has 0.60 dB of margin on the extracted
-core. That margin is still smaller than the replica's 3 sigma, so the replica
-alone cannot prove the LNA bias in production. The test procedure screens the
-bias with the supply current instead (finding P1 in doc/design_review.rst).
-The receive path is to be retuned around the new pad.
+The receive path is tuned around the pad as the protection needs it: Ld
+3.9 nH (Q 8), Lg 7.75 nH, and divider plates of 17.75 and 25 um, all at the
+same 3 mA. S21 at ss_hot has 2.4 dB over the specification's 11 dB, and the
+own rows s21_margin (12.5 dB at 2.44 GHz) and s21_band (12.0 dB over 2.40 to
+2.48 GHz) hold that margin at every corner for the coils' tolerance and the
+transmit/receive switch to come (doc/lna_design.md). The model's bias window
+is now 1.84 to 4.94 mA, where it was 2.75 to 4.94 mA (doc/model.md). The
+replica's 3 sigma (12.1 % at ss_cold) on either side of 3 mA then stays
+inside it, so the replica alone can prove the LNA bias (P1 and H4 in
+doc/design_review.rst). The test procedure and its limits have not yet been
+rederived from the new window. The pad capacitance misses the
+project's own 250 fF budget (699 fF at ss_hot), because the diode ladders are
+drawn with twice the stripes and strapped wiring so that the pulse rows hold
+with honest resistances (doc/esd_sizing.md). NF, S21 and S11 are met with it.
+
+The mirror's ground, Md's and Mr's sources, returns to the core's VSS port
+through a met4 trunk and the MIM field's met3 (0.666 ohm by the layout
+script's own count), and M1, Md and Mr are drawn as identical islands of 8
+fingers (doc/layout.md). On the core extracted with resistance the replica
+now reads +1.65 % at tt and +1.73 % at ss_hot, where it read -17.65 % with
+the ground through the guard ring's met1 (doc/bias_design.md).
 
 The protection fires with the supply up, but not yet soon enough: with VDD
 held at its corner supply through 10 ohm, +0.5 A takes the pad to 3.60 to
@@ -150,26 +162,24 @@ with no route violation. In the test-mode level (circuits/umbgate.sp) the
 synthesised decoder runs as kit cells in transistors with the extracted core,
 entered word by word through 50 ohm drivers at every corner.
 
-Runs outside CI, recorded in doc/: `make rc-check` reran the replica, noise,
-sparam and tlp benches on the core extracted with resistance (pulse rows +2.99
-V and -2.88 V worst at ss_cold, NF 3.26 dB and S21 11.46 dB at ss_hot, and the
-replica at -17.65 % at tt, which misses its 15 % through the LNA ring's ground
-and is listed in signoff/pending; doc/layout.md, doc/esd_sizing.md); `make
-long-pulse` held the clamp on through the whole 1 us pulse of +0.5 A at every
-corner, with the pad under 3.6 V for at least 522.9 ns (ff_cold)
-(doc/esd_sizing.md). These were run on the layout with the redrawn ladders.
-`make replica-300` read 10.2 % (tt), 11.8 % (ss_cold) and 11.4 % (ff_cold)
-from 300 samples on the extracted core (doc/bias_design.md); `make crossings`
-met every row of the specification at the crossing corners (doc/crossings.md);
-`make model-sweep` set the bias window at 2.75 to 4.94 mA (doc/model.md); and
-`make test-limits` wrote doc/test_limits.md. Those four were run on the
-earlier layout (14 Dp and 10 Dn stripes, a 3000 um clamp, the first trigger)
-and have not been rerun.
+Runs outside CI, recorded in doc/, on the present layout and tuning: `make
+rc-check` reran the replica, noise, sparam and tlp benches on the core
+extracted with resistance (revision daa9966: replica +1.65 % and +1.73 %,
+NF 3.22 dB, S21 13.31 dB and least S21 in the band 12.94 dB at ss_hot,
+pulse rows +2.99 V and -2.88 V worst at ss_cold; doc/layout.md), `make replica-300` at ss_cold alone
+(12.09 % from 300 samples, doc/bias_design.md) and `make model-sweep`
+(doc/model.md). Runs on earlier layouts, not rerun since: `make long-pulse`
+held the clamp on through the whole 1 us pulse of +0.5 A at every corner,
+with the pad under 3.6 V for at least 522.9 ns (ff_cold), on the redrawn
+ladders with the earlier LNA layout (doc/esd_sizing.md); `make replica-300`
+at tt and ff_cold (10.2 % and 11.4 %), `make crossings`
+(doc/crossings.md), `make test-limits` (doc/test_limits.md) and the
+datasheet plots DATASHEET_PLOTS_NOTE ran on the first layout (14 Dp and 10 Dn
+stripes, a 3000 um clamp, the first trigger).
 
 Open items are listed in signoff/pending, which CI prints: the project's own
-pad capacitance row, the own powered positive pulse row, the replica on the
-RC extraction (outside CI), and the transmit/receive switch, which is not
-built yet.
+pad capacitance row, the own powered positive pulse row, and the
+transmit/receive switch, which is not built yet.
 
 ## Running it
 

@@ -340,7 +340,9 @@ with the earlier tuning.
 | sparam k_min | tt, ss_hot | 3.47, 4.12 | 4.10, 4.83 | 3.62, 4.22 | at least 1 |
 | sparam delta_max | tt, ss_hot | 0.9947, 0.9950 | 0.9936, 0.9938 | 0.9943, 0.9944 | at most 1 |
 | sparam ilna_ma | tt, ss_hot | 2.959, 2.955 mA | 2.974, 2.969 mA | 3.349, 3.298 mA | |
-TLP_ROWS
+| tlp vpad_pos_peak_v | tt, ss_hot, ss_cold | 2.795, 2.719, 2.988 V | not run | 2.795, 2.719, 2.988 V | at most 3.6 V |
+| tlp vpad_neg_peak_v | tt, ss_hot, ss_cold | 2.823, 2.745, 2.879 V | not run | 2.823, 2.745, 2.880 V | at most 3.6 V |
+| tlp ipad_pos_a, ipad_neg_a | ss_cold | 0.517, 0.518 A | not run | 0.517, 0.518 A | at least 0.5 A |
 
 With the ground tied, the LNA current on the RC netlist is within 0.5 % of
 the capacitance-only figure and the replica within 0.6 % of it, where
@@ -355,7 +357,12 @@ side by hand (`signoff sim runs/rc_check.toml replica noise sparam --corner
 tt,ss_hot --samples 0 -j 3 --out build/rc_check/rf` and `signoff sim
 runs/rc_check.toml tlp --corner tt,ss_hot,ss_cold -j 3 --out
 build/rc_check/tlp`). The first exited 0 after 40 minutes, the sparam runs
-taking most of it. TLP_RUN
+taking most of it. The tlp step exited 0 after 43 minutes, three corners
+at once beside the first step. The pulse rows on
+the RC netlist are unchanged to the millivolt by the LNA's changes, as
+expected, since the ground tie and the islands are off the pulse path. The
+capacitance-only pulse figures, with the level's high-corner estimates, are
+in doc/esd_sizing.md and the README.
 
 ### LNA ground on the RC extraction
 
