@@ -167,14 +167,13 @@ rc-check` reran the replica, noise, sparam and tlp benches on the core
 extracted with resistance (revision daa9966: replica +1.65 % and +1.73 %,
 NF 3.22 dB, S21 13.31 dB and least S21 in the band 12.94 dB at ss_hot,
 pulse rows +2.99 V and -2.88 V worst at ss_cold; doc/layout.md), `make replica-300` at ss_cold alone
-(12.09 % from 300 samples, doc/bias_design.md) and `make model-sweep`
-(doc/model.md). Runs on earlier layouts, not rerun since: `make long-pulse`
+(12.09 % from 300 samples, doc/bias_design.md), `make model-sweep`
+(doc/model.md) and `make datasheet-plots` (doc/datasheet.md). Runs on earlier layouts, not rerun since: `make long-pulse`
 held the clamp on through the whole 1 us pulse of +0.5 A at every corner,
 with the pad under 3.6 V for at least 522.9 ns (ff_cold), on the redrawn
 ladders with the earlier LNA layout (doc/esd_sizing.md); `make replica-300`
 at tt and ff_cold (10.2 % and 11.4 %), `make crossings`
-(doc/crossings.md), `make test-limits` (doc/test_limits.md) and the
-datasheet plots DATASHEET_PLOTS_NOTE ran on the first layout (14 Dp and 10 Dn
+(doc/crossings.md), and `make test-limits` (doc/test_limits.md) ran on the first layout (14 Dp and 10 Dn
 stripes, a 3000 um clamp, the first trigger).
 
 Open items are listed in signoff/pending, which CI prints: the project's own
