@@ -71,8 +71,8 @@ sigma of 30 samples, so its single run here only shows the systematic error,
 +0.7 to +1.4 %. The power bench runs at the corner's supply, so only its tt
 figure is the specification's power at 1.8 V.
 
-Before the protection's second pass and the receive retune (revision
-b625f2e's layout, Ld 3 nH) the same run read 3.286 V for the positive pulse
+On the first drawn layout (14 Dp and 10 Dn stripes, a 3000 um clamp, the
+first trigger, Ld 3 nH) the same run read 3.286 V for the positive pulse
 at ss_cold_low_rc, 11.95 dB for S21 at ff_hot_high_rc and 353 to 377 fF of
 pad capacitance. On the schematic of 042b1e7, before the core was drawn, it
 read 3.283 V, 13.33 dB and 174 to 198 fF.
