@@ -45,63 +45,63 @@ mux stay schematic in the level above.
 ## Results
 
 The figures below come from the whole sign-off run in a fresh clone with an
-empty HOME (`.ci/run`, which runs `make check`) of revision b343b8d (later
-revisions change documents, the wording of signoff/pending and the time-outs
-of two runs outside CI only), with the
+empty HOME (`.ci/run`, which runs `make check`) of revision 5720ade (later
+revisions change documents, plots and the runs outside CI only), with the
 core extracted from its layout (capacitance only, Magic) and the coils, the
 DC block, the divider and the test mux on the schematic. signoff prints these
 rows as "met on the schematic" because those cells are not drawn. A row's
 worst figure is over the five corners (tt, ss_cold, ss_hot, ff_hot, ff_cold)
 unless the row names fewer. The run ended `SIGNOFF PASS` for umbgate_core and
 `SIGNOFF OPEN` for umbgate, whose two missed rows are listed in
-signoff/pending, and exited 0. It took 3674 s on 8 cores: 135 s of unit tests
-and 3537 s for both sign-off configurations, while `make rc-check` ran its
-pulse and S-parameter runs on five of the same cores. That is twice the
-plan's 30 minutes. The umbgate configuration's rows took 2630 s and its
-faults 813 s. The testmode bench at ff_cold took 27 minutes of its 30-minute
-time-out (11 to 13 at the other corners), since the core now holds twice the
-diode stripes; the testmode bench is the one to split before CI time is
-trimmed.
+signoff/pending, and exited 0. It took 3393 s on 8 cores: 162 s of unit tests
+and 3229 s for both sign-off configurations, while the runs of `make
+datasheet-plots` and `make crossings` used two or three of the same cores
+for about 30 minutes of it. That is nearly twice the plan's 30 minutes. The umbgate
+configuration's rows took 2189 s and its faults 960 s. The testmode bench at
+ff_cold took 23 minutes of its 30-minute time-out (9 to 12 at the other
+corners); the testmode bench is the one to split before CI time is trimmed.
 
 | Row | Limit | Worst | Corner | Status | Source |
 |---|---|---|---|---|---|
-| nf | at most 5.0 dB | 3.08 dB | ss_hot | met | extracted |
-| s21 | at least 11 dB | 11.60 dB | ss_hot | met | extracted |
-| s11 | at most -7 dB | -14.01 dB | ff_hot | met | extracted |
-| s11_10db (stretch) | at most -10 dB | -14.01 dB | ff_hot | met | extracted |
-| stability_k | at least 1 | 3.59 at 4.38 GHz | ff_cold | met | extracted |
-| stability_delta | at most 1 | 0.9932 | ss_hot | met | extracted |
-| iip3 (stretch) | at least -10 dBm | -1.12 dBm | tt only | met | extracted |
-| function_tt | at least 11 dB | 13.36 dB | tt only | met | extracted |
-| function | at least 11 dB | 11.54 dB | ss_hot | met | extracted |
-| power | at most 12 mW | 5.77 mW | tt only | met | extracted |
+| nf | at most 5.0 dB | 3.04 dB | ss_hot | met | extracted |
+| s21 | at least 11 dB | 13.43 dB | ss_hot | met | extracted |
+| s11 | at most -7 dB | -13.37 dB | ff_hot | met | extracted |
+| s11_10db (stretch) | at most -10 dB | -13.37 dB | ff_hot | met | extracted |
+| stability_k | at least 1 | 3.41 at 4.26 GHz | ff_cold | met | extracted |
+| stability_delta | at most 1 | 0.9938 | ss_hot | met | extracted |
+| iip3 (stretch) | at least -10 dBm | -1.39 dBm | tt only | met | extracted |
+| function_tt | at least 11 dB | 14.52 dB | tt only | met | extracted |
+| function | at least 11 dB | 13.37 dB | ss_hot | met | extracted |
+| power | at most 12 mW | 5.76 mW | tt only | met | extracted |
 | esd_positive | at most 3.6 V | 3.39 V | ss_cold | met | extracted, level estimates at the high corner |
 | esd_negative | at most 3.6 V | 3.26 V | ss_cold | met | extracted, level estimates at the high corner |
 | false_trigger | at most 0.3 V | 0.067 V | ss_hot | met | extracted |
 | clamp_leakage | at most 1 uA | 0.545 uA | ff_hot | met | extracted |
-| replica | within +/-15 % | 10.55 % | ss_cold, 3 sigma of 30 samples | met | extracted |
-| model_nf | within +/-0.5 dB | 0.0072 dB | ss_hot | met | model against extracted |
+| replica | within +/-15 % | 11.58 % | ss_cold, 3 sigma of 30 samples | met | extracted |
+| model_nf | within +/-0.5 dB | 0.0052 dB | ss_hot | met | model against extracted |
 | logic_bench | at most 0 | 0 failures | tt only | met | Icarus, RTL |
 | logic_reset | at most 0 | 0 unknown | tt only | met | Icarus, RTL |
 | logic_setup | at least 0 ns | 10.27 ns | slow and fast libraries | met | routed decoder |
 | logic_hold | at least 0 ns | 0.109 ns | slow and fast libraries | met | routed decoder |
 | logic_route | at most 0 | 0 | | met | routed decoder |
-| model_noise (own) | at most 5.0 dB | 3.09 dB | ss_hot | met | model |
-| model_s21 (own) | at least 11 dB | 11.49 dB | ss_hot | met | model |
-| model_s11 (own) | at most -7 dB | -14.52 dB | ff_hot | met | model |
+| s21_margin (own) | at least 12.5 dB | 13.43 dB | ss_hot | met | extracted |
+| s21_band (own) | at least 12.0 dB | 13.06 dB | ss_hot | met | extracted |
+| model_noise (own) | at most 5.0 dB | 3.05 dB | ss_hot | met | model |
+| model_s21 (own) | at least 11 dB | 13.32 dB | ss_hot | met | model |
+| model_s11 (own) | at most -7 dB | -13.51 dB | ff_hot | met | model |
 | tlp_drive_positive (own) | at least 0.5 A | 0.509 A | ss_cold | met | extracted |
 | tlp_drive_negative (own) | at least 0.5 A | 0.511 A | ss_cold | met | extracted |
-| esd_powered_positive (own) | at most 3.6 V | 4.15 V | ff_cold | missed at four corners, listed in signoff/pending | extracted |
+| esd_powered_positive (own) | at most 3.6 V | 4.16 V | ff_cold | missed at four corners, listed in signoff/pending | extracted |
 | esd_powered_negative (own) | at most 3.6 V | 3.26 V | ff_cold | met | extracted |
 | tlp_powered_drive_positive (own) | at least 0.5 A | 0.508 A | ss_cold | met | extracted |
 | tlp_powered_drive_negative (own) | at least 0.5 A | 0.511 A | ss_cold | met | extracted |
 | testmode_modes (own) | at most 0 | 0 | every corner | met | extracted, decoder as transistors |
-| testmode_replica (own) | within +/-15 % | +1.60 % | ss_cold | met | extracted, decoder as transistors |
+| testmode_replica (own) | within +/-15 % | +1.61 % | ss_cold | met | extracted, decoder as transistors |
 | testmode_lna_off (own) | at most 500 uA | 234.2 uA | ff_hot | met | extracted, decoder as transistors |
 | testmode_off_leakage (own) | at most 1 uA | 0.632 uA | ff_hot | met | extracted, decoder as transistors |
-| testmode_pad_leakage (own) | within +/-100 nA | +0.90 nA | ff_hot | met | extracted, decoder as transistors |
+| testmode_pad_leakage (own) | within +/-100 nA | +0.91 nA | ff_hot | met | extracted, decoder as transistors |
 | testmode_lna_back (own) | 2.7 to 3.3 mA | 2.945 mA | ss_cold | met | extracted, decoder as transistors |
-| pad_capacitance (own) | at most 250 fF | 708 fF | ss_hot | missed, listed in signoff/pending | extracted |
+| pad_capacitance (own) | at most 250 fF | 699 fF | ss_hot | missed, listed in signoff/pending | extracted |
 | false_trigger, core alone (umbgate_core) | at most 0.3 V | 0.067 V | ss_hot | met | extracted |
 
 The pulse rows are judged at a true 0.5 A (the drive rows hold the plateau
@@ -112,14 +112,15 @@ the core that way in CI and fails if an estimate falls below its figure
 (doc/esd_sizing.md).
 
 Three planted faults in signoff/umbgate.toml are caught: Mrc's gate on VDD
-(schematic and layout) by the replica row (27.4 % at ff_cold), the cascode
-bypass plates drawn 3 by 3 um by the model's S21 row (7.53 dB at ss_hot), and
-a decoder whose count of new bits is not restarted by a match by the decoder
-bench (484 failures). signoff/umbgate_core.toml passed whole
-(`SIGNOFF PASS`): zero errors in KLayout's and Magic's DRC, LVS matched (151
-devices, 14 ports, as the LVS report counts them), its ramp row at five
-corners, and the layout fault caught by LVS. The core is 34,238 um2 (260.1
-by 131.6 um).
+(schematic and layout) by the replica row (25.9 % at ff_cold), the cascode
+bypass plates drawn 3 by 3 um by the model's S21 row (8.69 to 10.86 dB over
+the five corners), and a decoder whose count of new bits is not restarted by
+a match by the decoder bench (484 failures). signoff/umbgate_core.toml
+passed whole (`SIGNOFF PASS`): zero errors in KLayout's and Magic's DRC, LVS
+matched (151 devices, 14 ports, as the LVS report counts them), its ramp row
+at five corners, and the layout fault, which leaves out the via3 array
+between the mirror's VSS trunk and its met3 pillar, caught by LVS. The core
+is 34,556 um2 (262.5 by 131.6 um).
 
 ![Core layout](doc/umbgate_core_layout.png)
 
