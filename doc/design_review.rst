@@ -350,7 +350,9 @@ specification would be missed, and *minor* where a figure reads a little off.
        which is the S21 half of H4.
      - Own rows ``s21_margin`` (S21 at 2.44 GHz at least 12.5 dB) and
        ``s21_band`` (least S21 over the band at least 12.0 dB) at every
-       corner on the extracted core: CI_S21.
+       corner on the extracted core: 13.43 dB and 13.06 dB worst, both at
+       ss_hot, in the clean-clone CI run of 5720ade, and 13.44 and 13.10 dB at
+       the crossing corners (doc/crossings.md).
    * - H10
      - The pad's 404 fF at ss_hot (now 572 to 699 fF on the redrawn ladders)
        is mostly absorbed by the match. Removing the wiring share raised NF
@@ -361,7 +363,8 @@ specification would be missed, and *minor* where a figure reads a little off.
        missed in signoff/pending, and the retune of H9 was made with the pad
        as it is. NF and S11, the specification's rows, are what it protects.
      - The noise bench's ``pad_cap_ff`` at every corner beside the nf, s11
-       and s21 rows: CI_PAD.
+       and s21 rows: 572 to 699 fF with NF 3.04 dB, S11 -13.37 dB and S21
+       13.43 dB worst in the clean-clone CI run of 5720ade.
    * - H11
      - The tlp bench at ss_cold: open-circuit levels of 28 V and -26.5 V
        through 50 ohm, set for a 3.0 V and a 1.5 V pad, delivered 0.495 A and

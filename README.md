@@ -148,7 +148,7 @@ the ground through the guard ring's met1 (doc/bias_design.md).
 
 The protection fires with the supply up, but not yet soon enough: with VDD
 held at its corner supply through 10 ohm, +0.5 A takes the pad to 3.60 to
-4.15 V, so the own powered row is met only at ss_hot and is listed in
+4.16 V, so the own powered row is met only at ss_hot and is listed in
 signoff/pending after three recorded attempts
 (doc/failures/powered_pulse_*.md). The unpowered pulse rows of the
 specification are met.

@@ -26,7 +26,7 @@ current on TEST and the leakage with the LNA off (doc/test_procedure.md).
 ```
 
 The diodes, trigger, clamp, decap, M1, M2 and the mirror are one drawn core
-(doc/umbgate_core_layout.png, 223.6 by 131.6 um). The coils, the DC block,
+(doc/umbgate_core_layout.png, 262.5 by 131.6 um). The coils, the DC block,
 the divider, the test mux and the decoder are outside it.
 
 ![Core layout](umbgate_core_layout.png)
@@ -83,28 +83,28 @@ with the coils, DC block, divider and test mux on the schematic; "model" means
 umbgate/model.py with its parameters from that corner's block runs. The RF,
 pulse, ramp, leakage, replica, model and decoder figures come from the
 whole `signoff run signoff/umbgate.toml` of the clean-clone CI run of
-revision b343b8d named in the README. The plots come from
-`make datasheet-plots` and `make model-sweep` on the earlier layout (14 Dp
-and 10 Dn stripes, a 3000 um clamp, the first trigger, pad capacitance 340 to
-404 fF) and have not been redrawn for this one. The test-mode figures are
-from the same CI run, and the continuity figures and the 300-sample replica
-row from the runs named in their section, on the earlier layout.
+revision 5720ade named in the README. The plots come from
+`make datasheet-plots` and `make model-sweep` on revision 5ee5940, whose
+circuits and layout are those of 5720ade. The test-mode figures are from the
+same CI run, and the continuity figures and the 300-sample replica rows from
+the runs named in their section, some of them on earlier layouts.
 
 ### RF, normal mode
 
 | Parameter | Min | Typ | Max | Unit | Specification | Source |
 |---|---|---|---|---|---|---|
-| Noise figure at 2.44 GHz, at the pad | 1.84 | 2.48 | 3.08 | dB | at most 5.0 | extracted |
-| S21 at 2.44 GHz | 11.60 | 13.42 | 14.23 | dB | at least 11 | extracted |
-| Worst S11, 2.40 to 2.48 GHz | -17.74 | -15.89 | -14.01 | dB | at most -7 (stretch -10) | extracted |
-| S22 at 2.44 GHz | -15.3 | -15.3 | -6.2 | dB | | extracted |
-| Least Rollett K, 0.1 to 30 GHz | 3.59 | 4.32 | 5.09 | | at least 1 | extracted |
-| Greatest abs(delta), 0.1 to 30 GHz | 0.9929 | 0.9931 | 0.9932 | | at most 1 | extracted |
-| IIP3, two tones near 2.44 GHz | | -1.12 | | dBm | stretch, at least -10, tt only | extracted |
-| Transient gain, powered up from zero | 11.54 | 13.36 | 14.18 | dB | at least 11 | extracted |
-| LNA current | 2.955 | 2.974 | 2.992 | mA | 3 mA | extracted |
-| Supply power at 1.8 V | | 5.77 | | mW | at most 12, tt only | extracted |
-| Pad capacitance besides the gate path | 579 | 645 | 708 | fF | own budget 250, missed | extracted |
+| Noise figure at 2.44 GHz, at the pad | 1.81 | 2.45 | 3.04 | dB | at most 5.0 | extracted |
+| S21 at 2.44 GHz | 13.43 | 14.58 | 14.87 | dB | at least 11 (own 12.5) | extracted |
+| Least S21, 2.40 to 2.48 GHz | 13.06 | 14.47 | 14.53 | dB | own, at least 12.0 | extracted |
+| Worst S11, 2.40 to 2.48 GHz | -19.49 | -15.99 | -13.37 | dB | at most -7 (stretch -10) | extracted |
+| S22 at 2.44 GHz | -18.8 | -18.8 | -8.1 | dB | | extracted |
+| Least Rollett K, 0.1 to 30 GHz | 3.41 | 4.10 | 4.83 | | at least 1 | extracted |
+| Greatest abs(delta), 0.1 to 30 GHz | 0.9933 | 0.9936 | 0.9938 | | at most 1 | extracted |
+| IIP3, two tones near 2.44 GHz | | -1.39 | | dBm | stretch, at least -10, tt only | extracted |
+| Transient gain, powered up from zero | 13.37 | 14.52 | 14.83 | dB | at least 11 | extracted |
+| LNA current | 2.955 | 2.974 | 2.991 | mA | 3 mA | extracted |
+| Supply power at 1.8 V | | 5.76 | | mW | at most 12, tt only | extracted |
+| Pad capacitance besides the gate path | 572 | 635 | 699 | fF | own budget 250, missed | extracted |
 
 ### Protection
 
@@ -113,7 +113,7 @@ row from the runs named in their section, on the earlier layout.
 | Peak pad voltage, +0.5 A, 100 ns, unpowered | 3.02 | 3.20 | 3.39 | V | at most 3.6 | extracted |
 | Peak pad voltage, -0.5 A, 100 ns, unpowered (magnitude) | 3.12 | 3.20 | 3.26 | V | at most 3.6 | extracted |
 | Plateau current of those pulses | 0.508 | 0.512 | 0.516 | A | own, at least 0.5 | extracted |
-| Peak pad voltage, +0.5 A, VDD at its supply through 10 ohm | 3.60 | 3.87 | 4.15 | V | own, at most 3.6, missed at four corners | extracted |
+| Peak pad voltage, +0.5 A, VDD at its supply through 10 ohm | 3.60 | 3.86 | 4.16 | V | own, at most 3.6, missed at four corners | extracted |
 | Peak pad voltage, -0.5 A, VDD at its supply through 10 ohm (magnitude) | 3.12 | 3.20 | 3.26 | V | own, at most 3.6 | extracted |
 | Clamp gate during a 10 us ramp to 1.98 V | 0.012 | 0.019 | 0.067 | V | at most 0.3 | extracted |
 | Trigger time constant | 0.326 | 0.433 | 0.558 | us | | extracted |
@@ -125,12 +125,13 @@ row from the runs named in their section, on the earlier layout.
 
 | Parameter | Min | Typ | Max | Unit | Specification | Source |
 |---|---|---|---|---|---|---|
-| Replica error, mean - 3 sigma and mean + 3 sigma, 30 samples | -8.80 | -7.44 to +9.09 | +10.55 | % | within 15 | extracted |
-| Replica error, 300 samples at tt, ss_cold, ff_cold | -9.73 | -8.26 to +10.24 | +11.81 | % | | extracted, `make replica-300` |
-| Model NF minus transistor NF at 2.44 GHz | 0.0030 | 0.0050 | 0.0072 | dB | within 0.5 | model |
-| Model NF at 2.44 GHz | 1.84 | 2.49 | 3.09 | dB | own, at most 5.0 | model |
-| Model S21 at 2.44 GHz | 11.49 | 13.30 | 14.14 | dB | own, at least 11 | model |
-| Model worst S11, 2.40 to 2.48 GHz | -18.17 | -16.38 | -14.52 | dB | own, at most -7 | model |
+| Replica error, mean - 3 sigma and mean + 3 sigma, 30 samples | -10.68 | -9.11 to +10.06 | +11.58 | % | within 15 | extracted |
+| Replica error, 300 samples at ss_cold | -8.89 | | +12.09 | % | | extracted, the replica-300 run at ss_cold |
+| Replica error, 300 samples at tt and ff_cold, earlier LNA array | -9.73 | -8.26 to +10.24 | +11.43 | % | | extracted, `make replica-300` |
+| Model NF minus transistor NF at 2.44 GHz | 0.0019 | 0.0035 | 0.0052 | dB | within 0.5 | model |
+| Model NF at 2.44 GHz | 1.81 | 2.45 | 3.05 | dB | own, at most 5.0 | model |
+| Model S21 at 2.44 GHz | 13.32 | 14.47 | 14.80 | dB | own, at least 11 | model |
+| Model worst S11, 2.40 to 2.48 GHz | -20.08 | -16.00 | -13.51 | dB | own, at most -7 | model |
 
 ### Test-mode level
 
@@ -138,18 +139,18 @@ The testmode bench (benches/testmode.sp) drives CLK, RST_N and TDI through
 50 ohm with 1 ns edges into the level umbgate, where the synthesised decoder
 runs as kit cells in transistors with the extracted core. It resets the
 decoder, then loads the replica, LNA-off and normal words in turn. Figures
-from the clean-clone CI run of revision b343b8d (extracted core, decoder as
-transistors, no mismatch); the pad voltages at the foot are from the earlier
+from the clean-clone CI run of revision 5720ade (extracted core, decoder as
+transistors, no mismatch); the pad voltages at the foot are from the first
 layout:
 
 | Parameter | Min | Typ | Max | Unit | Own row |
 |---|---|---|---|---|---|
 | Mode errors over the sequence | 0 | 0 | 0 | | at most 0 |
 | TEST current at 0.9 V, replica mode | 150.10 | 150.26 | 150.43 | uA | |
-| Replica error through the decoder, no mismatch | +0.58 | +1.04 | +1.60 | % | within 15 |
+| Replica error through the decoder, no mismatch | +0.58 | +1.05 | +1.61 | % | within 15 |
 | VDD current, LNA off, IREF on | 222.4 | 228.7 | 234.2 | uA | at most 500 |
 | VDD current, LNA off, IREF at 0 | 0.024 | 0.032 | 0.632 | uA | at most 1 |
-| Pad current, pad at 0 V, LNA off, IREF at 0 | -0.295 | +0.020 | +0.902 | nA | within 100 |
+| Pad current, pad at 0 V, LNA off, IREF at 0 | -0.299 | +0.020 | +0.908 | nA | within 100 |
 | LNA current after the normal word | 2.945 | 2.974 | 2.991 | mA | 2.7 to 3.3 |
 | Pad voltage at +100 uA, unpowered (Dp) | 0.517 | 0.701 | 0.900 | V | |
 | Pad voltage at -100 uA, unpowered (Dn), magnitude | 0.527 | 0.661 | 0.780 | V | |
@@ -200,7 +201,7 @@ or not. Unpowered, the pulse rows hold at every corner (3.39 V worst against
 3.6 V at 0.5 A). With the supply up, the trigger fires once the pulse lifts
 VDD about 0.4 V above the level its RC node holds, and the clamp turns on
 once VDD peaks at 2.5 to 2.8 V. A +0.5 A pulse then takes the pad to 3.60 to
-4.15 V, above the 3.6 V aim at four corners, so a powered pad is protected
+4.16 V, above the 3.6 V aim at four corners, so a powered pad is protected
 to a lower current than an unpowered one; a -0.5 A pulse stays at 3.26 V or
 less. The VDD rail of the die sees up to 2.78 V during a +0.5 A pulse
 powered, and the supply's own source resistance (10 ohm in the bench) sets
@@ -208,11 +209,13 @@ how much of the pulse it takes.
 
 ## Stretch rows and open items
 
-The stretch rows are met: worst S11 -14.01 dB against -10 dB, and IIP3
--1.12 dBm against -10 dBm at tt. The project's own pad capacitance budget of
-250 fF is missed at every corner (579 to 708 fF), because the diode ladders
-are drawn for the pulse rows with honest resistances. NF, S21 and S11 hold
-with it, and S21 at ss_hot has 0.60 dB of margin, which still leaves the
-replica alone unable to prove the bias in production
-(doc/test_procedure.md). The powered positive pulse row is missed as above.
+The stretch rows are met: worst S11 -13.37 dB against -10 dB, and IIP3
+-1.39 dBm against -10 dBm at tt. The project's own pad capacitance budget of
+250 fF is missed at every corner (572 to 699 fF), because the diode ladders
+are drawn for the pulse rows with honest resistances. The receive path is
+tuned with that pad in place, and S21 at ss_hot has 2.4 dB of margin over
+11 dB, 13.06 dB at worst over the band. The model's bias window is then 1.84
+to 4.94 mA, wide enough for the replica alone to prove the bias, but the
+test procedure and its limits (doc/test_procedure.md, doc/test_limits.md)
+still screen it through the supply current and have not been rederived. The powered positive pulse row is missed as above.
 The transmit/receive switch is not built yet.

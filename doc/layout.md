@@ -294,6 +294,10 @@ the drawn or extracted layout.
 | Layout fault | caught by LVS, 24 s |
 | Core area | 34,556 um2 |
 
+The clean-clone CI run of 5720ade, on the same layout, passed the same
+configuration whole again (DRC 18.5 s, extraction 18.9 s, LVS 20.4 s, the
+ramp row and the layout fault), with the same figures.
+
 While drawing, `make layout && signoff run signoff/umbgate_core.toml --only
 drc,lvs` runs the first two in about 40 s.
 
@@ -305,10 +309,11 @@ LVS fails with unmatched nets on their sources.
 The replica fault, tests/faults/replica_cascode_at_vdd.patch, moves Mrc's gate
 to VDD in the schematic and in the script alike. Its layout passes DRC and
 LVS, and the replica row reads 20.0 % at tt with it, against 15 % (`signoff
-sim signoff/umbgate.toml replica --corner tt -j 3` in a patched copy).
+sim signoff/umbgate.toml replica --corner tt -j 3` in a patched copy), and
+25.9 % at ff_cold in the fault pass of the clean-clone CI run of 5720ade.
 
-The stability sweep of the CI run of b343b8d read a least K of 3.59
-(ff_cold) on the earlier M1 array, and has not been rerun on this one.
+The stability sweep of the clean-clone CI run of 5720ade, on this array and
+the retuned passives, reads a least K of 3.41 at 4.26 GHz (ff_cold).
 Antenna and density rules were not run.
 
 ## RC check

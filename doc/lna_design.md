@@ -55,7 +55,8 @@ from the review of the built design, put the tank below the band
 
 The figures are from `signoff sim signoff/umbgate.toml sparam noise --corner
 tt,ss_cold,ss_hot,ff_hot,ff_cold` on revision daa9966, on the
-capacitance-only extraction of the core. NF before is the tuning of Ld 3 nH,
+capacitance-only extraction of the core, and the clean-clone CI run of
+5720ade (README) read the same to the fourth decimal. NF before is the tuning of Ld 3 nH,
 C1 22.2 um, C2 28.6 um and Lg 8 nH on revision b8a2fa9, from the same
 benches. S21 gained 1.8 dB at ss_hot, NF fell at every corner, and the own
 rows s21_margin (12.5 dB at 2.44 GHz) and s21_band (12.0 dB over the band)
