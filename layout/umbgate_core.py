@@ -994,7 +994,7 @@ def lna_ground(ln, cl, field_sheet, drop, pillar):
     # across the sheet, with the spreading out of the pillar at its bottom edge
     height = field_sheet[3] - field_sheet[1]
     across = SHEET[MET3] * ((pillar[0] + pillar[2]) / 2 - drop[2]) / height
-    spread = SHEET[MET3] / 3.1416 * math.log(height / (pillar[2] - pillar[0]))
+    spread = SHEET[MET3] / math.pi * math.log(height / (pillar[2] - pillar[0]))
     down = SHEET[MET3] * (drop[3] - drop[1]) / (drop[2] - drop[0])
     counts = cl["counts"]["VSS"]
     clamp_ = CONTACT[VIA3] / (counts["via3"] / 6) + CONTACT[VIA4] / counts["via4"] + collected(SHEET[MET5], *cl["plane"])
