@@ -1,26 +1,10 @@
-umbgate transmission-line pulse, supply up, pad to ground
+umbgate transmission-line pulse, supply up, pad to ground, and the clamp's release
 .include ../circuits/umbgate_analog.sp
 .include mode_pins.sp
 .option num_threads=1 vntol=1e-4 reltol=3e-3 abstol=1e-7
+.csparam corner_vdd={vdd}
 
-* PULSE SOURCE
-* The line and levels of the tlp bench, so both benches drive the same 0.5 A.
-.param tlp_open_v=28.8
-Vtlp tlp_src 0 PWL(0 0 10n 0 20n {tlp_open_v} 120n {tlp_open_v} 130n 0)
-Rtlp tlp_src pad 50
-
-* SUPPLY AND REFERENCE
-* The board holds VDD at the corner supply through 10 ohm, so most of the pulse
-* current must still leave through the clamp.
-Vsupply vdd_src 0 {vdd}
-Rsupply vdd_src vdd 10
-Iref vdd iref 150u
-
-* POWERED DIE IN NORMAL MODE
-Xdut pad rfout vdd 0 iref test replica_en lna_off umbgate_analog
-Rload rfout 0 50
-Rtest test 0 1meg
-Xmodes replica_en lna_off vdd 0 mode_pins replica=0 lna_off=0
+.include tlp_powered_setup.inc
 
 .control
 save v(pad) v(tlp_src) v(vdd) v(xdut.xcore.clamp_gate)
@@ -38,8 +22,21 @@ echo "vdd_peak_v = $&vdd_peak_v"
 echo "vgate_max_v = $&vgate_max_v"
 wrdata tlp_powered_positive.dat v(pad) v(vdd) v(xdut.xcore.clamp_gate)
 
+* The same pulse again, run on to 3 us after it with the release rows over the
+* last microsecond. The refiring after a release shows only with a fine step,
+* so 1 ns at most. The pulse's falling edge is stiff (the diodes let go and M1's
+* gate is kicked through the DC block), and with a
+* 0.5 or 1 ns step the run stalls there at some corners, so it keeps 0.2 ns.
+reset
+tran 0.05n 3.13u 0 0.2n
+let late = time ge 2.13u
+let vdd_min_pos_pct = 100 * vecmin(late * v(vdd) + (1 - late) * 10) / corner_vdd
+let vgate_late_pos_v = vecmax(late * v(xdut.xcore.clamp_gate))
+echo "vdd_min_pos_pct = $&vdd_min_pos_pct"
+echo "vgate_late_pos_v = $&vgate_late_pos_v"
+
 * NEGATIVE PULSE
-* A fresh run from the operating point at the corner supply.
+* Fresh runs from the operating point at the corner supply.
 alterparam tlp_open_v=-28.8
 reset
 tran 0.05n 125n 0 0.2n
@@ -49,5 +46,13 @@ let ipad_neg_a = mean(flat * (v(pad) - v(tlp_src))) / mean(flat) / 50
 echo "vpad_neg_peak_v = $&vpad_neg_peak_v"
 echo "ipad_neg_a = $&ipad_neg_a"
 wrdata tlp_powered_negative.dat v(pad) v(vdd)
+
+reset
+tran 0.05n 3.13u 0 0.2n
+let late = time ge 2.13u
+let vdd_min_neg_pct = 100 * vecmin(late * v(vdd) + (1 - late) * 10) / corner_vdd
+let vgate_late_neg_v = vecmax(late * v(xdut.xcore.clamp_gate))
+echo "vdd_min_neg_pct = $&vdd_min_neg_pct"
+echo "vgate_late_neg_v = $&vgate_late_neg_v"
 .endc
 .end
