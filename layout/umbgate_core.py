@@ -673,28 +673,32 @@ def vcas_branch(x0, y0, gate_y):
 
 
 # RAIL TRIGGER
-# As rail_trigger.sp stands: four chains of straight res_high_po segments joined in metal (the clamp
-# gate pull-down, the hold timer, the RC detector and the detector's narrow pull-down, left to right),
-# the stages in one row below them, Xc4 and Xc3 on their right and the two timing plates in the MIM
-# field above. The stages run from the clamp gate on the left to the detector PMOS on the right, each
-# output wire shared with the stage on its left. A finger taller than the row reaches into the other
-# row, the nwell stepping round it.
+# As rail_trigger.sp stands: six chains of straight res_high_po segments joined in metal (the clamp
+# gate pull-down, the hold timer, the RC detector, the detector's narrow pull-down, n4's pull-up and
+# the release delay to n4d, left to right), the stages in one row below them, Xc3 on their right and
+# the two timing plates in the MIM field above. Xc4 and Xcl sit in the corner left of the field, above
+# the diodes, and n4 and n4d reach them on met5. The stages run from the clamp gate on the left to the
+# release PMOS on the right, each output wire shared with the stage on its left. A finger taller than
+# the row reaches into the other row, the nwell stepping round it.
 LVTN = (125, 44)  # low-Vt implant, from the kit's Magic cifinput and KLayout layer properties
 SEGMENT, NARROW = (690, 19800), (350, 17725)
 CHAINS = [  # start, end, segments, direction, segment, starts at the bottom
     ("GATE", "VSS", 5, 1, SEGMENT, True),
-    ("VDD", "hold", 13, -1, SEGMENT, False),
+    ("VDD", "hold", 15, -1, SEGMENT, False),
     ("VDD", "rc", 13, 1, SEGMENT, False),
     ("n1", "VSS", 3, 1, NARROW, True),
+    ("VDD", "n4", 5, 1, SEGMENT, True),
+    ("n4", "n4d", 5, 1, SEGMENT, False),
 ]
 STAGES = [  # input, output, nfet (fingers, w, l) or None, pfet (fingers, w, l, low Vt) or None; left to right
     ("n4", "GATE", (6, 5000, 150), (40, 5000, 250, False)),  # Xn5, Xp5
-    ("n3", "n4", (1, 8000, 150), (1, 4000, 150, False)),  # Xn4, Xp4
+    ("n3", "n4", (1, 8000, 150), (1, 4000, 350, True)),  # Xn4, Xp4
     ("hold", "n3", (1, 8000, 150), (1, 2000, 250, False)),  # Xn3, Xp3
     ("f", "hold", (10, 4000, 150), None),  # Xn2
     ("n1b", "f", (1, 2000, 150), (1, 8000, 250, False)),  # Xn8, Xp8
     ("n1", "n1b", (1, 2000, 150), (1, 1000, 350, True)),  # Xn7, Xp7
     ("rc", "n1", None, (1, 8000, 500, True)),  # Xp1
+    ("n4d", "rc", None, (1, 8000, 350, True)),  # Xp9
 ]
 EXTRA = ("f", "n4", (6, 4000, 150))  # Xn6: gate, drain, nfet; under Xp5 at the right end of its stage
 ROW = 5000  # the tallest finger that keeps to its own row
@@ -702,14 +706,12 @@ ROW = 5000  # the tallest finger that keeps to its own row
 
 def chains(x0, y0):
     """The segments at a 1.4 um pitch; returns the centre of each chain's free heads by net, as (x, y, low)."""
-    ends, k = {}, 0
+    ends, k, right = {}, 0, x0
     centre = lambda head: ((head[0] + head[2]) // 2, (head[1] + head[3]) // 2)
     for start, end, count, direction, (w, l), start_low in CHAINS:
         places = [x0 + (k + i) * 1400 for i in range(count)][::direction]
         heads = [resistor(x, y0, w, l) for x in places]
-        low, high = min(places), max(places) + w
-        box(RPM, low - 460, y0 - 200, high + 460, y0 + l + 2 * HEAD + 200)  # narrow segments leave gaps
-        box(PSDM, low - 500, y0 - 240, high + 500, y0 + l + 2 * HEAD + 240)
+        right = max(right, max(places) + w)
         for i in range(count - 1):
             side = 0 if (i % 2 == 0) != start_low else 1
             a, b = sorted((heads[i][side], heads[i + 1][side]))
@@ -718,6 +720,11 @@ def chains(x0, y0):
         ends.setdefault(start, []).append((*centre(heads[0][0 if start_low else 1]), start_low))
         ends.setdefault(end, []).append((*centre(heads[-1][0 if end_low else 1]), end_low))
         k += count
+
+    # one implant box over the band, because narrow segments leave gaps between their own
+    height = max(l for *_, (_, l), _ in CHAINS) + 2 * HEAD
+    box(RPM, x0 - 460, y0 - 200, right + 460, y0 + height + 200)
+    box(PSDM, x0 - 500, y0 - 240, right + 500, y0 + height + 240)
     return ends
 
 
@@ -829,7 +836,8 @@ def trigger(x0, strap_x, field_rc, hold_x):
 
     # segments above the row; the routing below takes each free head on the side named here
     ends = chains(x0 + 500, ry)
-    sides = {"GATE": [True], "VSS": [False, False], "VDD": [False, False], "hold": [True], "rc": [True], "n1": [True]}
+    sides = {"GATE": [True], "VSS": [False, False], "VDD": [False, False, True], "hold": [True], "rc": [True],
+             "n1": [True], "n4": [False, False], "n4d": [True]}
     assert {net: [end[2] for end in found] for net, found in ends.items()} == sides, "a chain end moved"
     (gate_x, gate_y, _), = ends["GATE"]
     via(gate_x, gate_y, MET1, MET3)
@@ -837,7 +845,7 @@ def trigger(x0, strap_x, field_rc, hold_x):
     for vss_x, vss_y, _ in ends["VSS"]:
         via(vss_x, vss_y, MET1, MET3)
         vwire(MET3, vss_x, vss_y, 47700, 500)
-    (a_x, vdd_y, _), (b_x, _, _) = ends["VDD"]
+    (a_x, vdd_y, _), (b_x, _, _), (up_x, up_y, _) = ends["VDD"]
     box(MET1, min(a_x, b_x), vdd_y - 500, max(a_x, b_x), vdd_y + 500)
     vdd_x = (a_x + b_x) // 10 * 5
     via(vdd_x, vdd_y, MET1, MET5)
@@ -855,46 +863,85 @@ def trigger(x0, strap_x, field_rc, hold_x):
     via(wires["rc"], 19500, MET2, MET3)
     vwire(MET4, rc_x, rc_y, field_rc + 400, 800)
 
-    # n1 up to the pull-down on met3, past the rc wires
+    # n1 up to the pull-down, on met2 under the rc wire
     (n1_x, n1_y, _), = ends["n1"]
     via(n1_x, n1_y, MET1, MET3)
     vwire(MET3, wires["n1"], py + 4000, 18750, 800)
-    hwire(MET3, wires["n1"] - 400, n1_x + 250, 18500, 500)
-    vwire(MET3, n1_x, 18250, n1_y, 500)
+    via(wires["n1"], 18500, MET2, MET3)
+    hwire(MET2, wires["n1"], n1_x, 18500, 400)
+    via(n1_x, 18500, MET2, MET3)
+    vwire(MET3, n1_x, 18500, n1_y, 500)
 
-    # hold along met4 under the segments, then up the right side into the field gap
+    # hold along met4 under the segments, then straight up into the field gap
     (hold_x0, hold_y0, _), = ends["hold"]
     via(hold_x0, hold_y0, MET1, MET4)
     vwire(MET4, hold_x0, 20800, hold_y0, 500)
-    side_x = x0 + 47000
-    hwire(MET4, hold_x0 - 250, side_x + 400, 20800, 800)
+    hwire(MET4, hold_x0 - 250, hold_x + 400, 20800, 800)
     vwire(MET3, wires["hold"], py + 4000, 21200, 800)
     via(wires["hold"], 20800, MET3, MET4)
-    vwire(MET4, side_x, 20800, 46400, 800)
-    hwire(MET4, side_x - 400, hold_x + 400, 46000, 800)
+    vwire(MET4, hold_x, 20800, 46000, 800)
 
-    # Xc4 (n4) and Xc3 (n3) on the right
-    c4, c3 = (x0 + 49500, 12000), (x0 + 49500, 2400)
-    mim(*c4, 25000)
-    mim(*c3, 8000)
+    # n4 across the row on met4 to the top of its two chains, and up on met5 towards Xc4. The via
+    # stays low on the heads, clear of the field's VDD met4 above.
+    (n4_a, n4_y, _), (n4_b, _, _) = ends["n4"]
+    n4_x = (n4_a + n4_b) // 10 * 5
+    box(MET1, n4_a, n4_y - 1000, n4_b, n4_y)
+    via(n4_x, n4_y - 500, MET1, MET4)
     via(wires["n4"], 13000, MET3, MET4)
-    hwire(MET4, wires["n4"], c4[0] + 1000, 13000, 800)
+    hwire(MET4, wires["n4"], n4_x + 250, 13000, 800)
+    vwire(MET4, n4_x, 13000, n4_y - 500, 500)
+    via(n4_x, 42000, MET4, MET5)
+    low_run, high_run = (47000, 48600), (51600, 53200)
+    vwire(MET5, n4_x, 41200, low_run[1], 1600)
+
+    # n4d back to the gate of Xp9 on met3, and up on met5 towards Xcl
+    (n4d_x, n4d_y, _), = ends["n4d"]
+    via(n4d_x, n4d_y, MET1, MET5)
+    vwire(MET3, wires["n4d"], py + 4000, 20250, 800)
+    hwire(MET3, wires["n4d"] - 400, n4d_x + 250, 20000, 500)
+    vwire(MET3, n4d_x, 20000, n4d_y, 500)
+    vwire(MET5, n4d_x, n4d_y, high_run[1], 1600)
+
+    # Xc3 (n3) on the right, beyond the row
+    c3 = (x0 + 52500, 2400)
+    mim(*c3, 8000)
     vwire(MET3, wires["n3"], 1000, ny + 1000, 800)
     via(wires["n3"], 1000, MET3, MET4)
     hwire(MET4, wires["n3"], c3[0] + 500, 1000, 800)
     vwire(MET4, c3[0] + 500, 1000, c3[1] + 1000, 800)
-    box(MET3, x0 + 60000, rail[0], x0 + 62000, c4[1])
-    stack(x0 + 60000, rail[0], x0 + 62000, rail[1], MET1, MET3)
 
-    # VDD: the n-well rail up to the bus on met5, and across to Xc3's bottom plate
+    # VDD: the n-well rail up to the bus on met5, and along to Xc3's bottom plate and n4's pull-up
     for sx in (s0 + 5000, s0 + 15000):
         stack(sx - 800, 15900, sx + 800, 17500, MET1, MET5)
         vwire(MET5, sx, 15900, 40000, 1600)
-    box(MET1, s1, nrail[0], x0 + 48300, nrail[1])
-    via(x0 + 47900, 16700, MET1, MET3)
-    vwire(MET3, x0 + 47900, 5600, 16950, 500)
-    box(MET3, x0 + 47650, 5600, c3[0], 6400)
-    return {"box": (x0, 0, x0 + TRIGGER_WIDTH, 46400), "rc": (rc_x, (rc_y + field_rc) // 2)}
+    box(MET1, s1, nrail[0], up_x + 200, nrail[1])
+    vwire(MET1, up_x, nrail[0], up_y, 400)
+    via(x0 + 50500, 16700, MET1, MET3)
+    vwire(MET3, x0 + 50500, 5600, 16950, 500)
+    box(MET3, x0 + 50250, 5600, c3[0], 6400)
+    return {"box": (x0, 0, x0 + TRIGGER_WIDTH, 46400), "rc": (rc_x, (rc_y + field_rc) // 2),
+            "n4": (n4_x, low_run), "n4d": (n4d_x, high_run)}
+
+
+def start_plates(x1, y0, sheet_x, risers):
+    """Xc4 with Xcl above it, their right edges at x1 and their bottom plates joined to the field's met3
+    sheet at sheet_x. risers gives the trigger's met5 riser of n4 and n4d as (x, (low, high) of its run)."""
+    c4, cl = (x1 - 25000, y0), (x1 - 22000, y0 + 25840)
+    mim(*c4, 25000)
+    mim(*cl, 22000)
+    box(MET3, c4[0] - 140, y0 - 500, sheet_x + 500, cl[1] + 22140)
+
+    # n4 on the lower run onto Xc4, n4d on the upper run and up across Xc4 onto Xcl. Each via4 lands
+    # just outside its plate, because Magic cuts a plate's via3 contact short where a via4 comes near.
+    (n4_x, (low, high)), (n4d_x, upper) = risers["n4"], risers["n4d"]
+    land = x1 - 4000
+    box(MET5, land - 800, low, n4_x + 800, high)
+    via(land, y0 - 400, MET4, MET5)
+    land = cl[0] - 1500
+    box(MET5, land - 800, upper[0], n4d_x + 800, upper[1])
+    vwire(MET5, land, upper[0], cl[1] + 2000, 1600)
+    via(land, cl[1] + 1200, MET4, MET5)
+    hwire(MET4, land, cl[0] + 1000, cl[1] + 1200, 800)
 
 
 # MIM FIELD
@@ -1048,6 +1095,9 @@ def main():
     # TRIGGER
     tr = trigger(73500 + shift, cl["gate"][1], mf["rc"], mf["hold_x"])
     box(MET5, c_right - 100, cl["bus"][0], tr["box"][0] + 45000, cl["bus"][1])
+
+    # Xc4 and Xcl in the free corner above the diodes, their met4 clear of the clamp's met4 to the field
+    start_plates(c_left - 320, fy, mf["sheet"][0], {net: tr[net] for net in ("n4", "n4d")})
 
     # LNA, MIRROR AND VCAS BRANCH
     ln = lna(155300 + shift, 9500)
