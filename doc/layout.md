@@ -27,8 +27,9 @@ run below). The pad lies to the left of it.
   between them. Each row carries a VDD bar and a VSS bar on met3, met4 straps
   cross the rows, a met5 plane over the clamp carries VSS, and a met4 and
   met5 bus above it carries VDD.
-- The trigger sits behind the clamp: its 34 resistor segments above one row
-  of inverter stages, with Xc4 and Xc3 on their right ("The trigger drawn"
+- The trigger sits behind the clamp: its 46 resistor segments above one row
+  of inverter stages, with Xc3 on their right. Its plates Xc4 and Xcl sit in
+  the free corner above the diodes, left of the MIM field ("The trigger drawn"
   below).
 - A field of ten 40 by 40 um MIM plates covers the top of the core on one met3
   sheet, the bottom plate of all and VSS. The eight supply_decap plates share
@@ -426,42 +427,79 @@ Rv's terminal and nothing off Mv's, so it was not kept.
 
 ## The trigger drawn
 
-The trigger is drawn as rail_trigger.sp stands in this revision. Four chains
-of straight segments sit above one row of stages: the 5-segment pull-down from
-the clamp gate, the 13-segment hold timer to hold and the 13-segment detector
-to rc (0.69 by 19.8 um segments), and the 3-segment pull-down of n1 (0.35 by
-17.725 um). The stages run from Xp5 and Xn5 on the left to the detector Xp1 on
-the right, with Xc4 and Xc3 beyond them. The chains and stages are the lists
-CHAINS, STAGES and EXTRA at the head of the trigger section of the script, so
-a change to rail_trigger.sp is redrawn there.
+The trigger is drawn as rail_trigger.sp stands in this revision. Six chains
+of straight segments, 46 in all, sit above one row of stages: the 5-segment
+pull-down from the clamp gate, the 15-segment hold timer to hold, the
+13-segment detector to rc, the 3-segment pull-down of n1, the 5-segment
+pull-up of n4 (Xu1 to Xu5) and the 5-segment release delay from n4 to n4d
+(Xl1 to Xl5). The n1 pull-down uses 0.35 by 17.725 um segments and the others
+0.69 by 19.8 um. The stages run from Xp5 and Xn5 on the left to the release
+PMOS Xp9 on the right, with Xc3 beyond them. The chains and stages are the
+lists CHAINS, STAGES and EXTRA at the head of the trigger section of the
+script, so a change to rail_trigger.sp is redrawn there.
+
+Xc4 (25 by 25 um) and Xcl (22 by 22 um) no longer fit beside the longer band
+of segments, so they sit one above the other in the corner left of the MIM
+field, above the diodes, where the core had no drawing. Their bottom plates
+join the field's met3 sheet (VSS), and the core keeps its size.
 
 - Every MOS has the fingers the schematic lists. Xn2 has 10 fingers
   and Xn6 has 6, each 4 um wide. Xn6 sits under Xp5 at the right end of the
   first stage, and its gate reaches f on met4.
-- Xn3, Xn4, Xp1 and Xp8 are single 8 um fingers, taller than a row. Xp1 and
-  Xp8 reach down into the nfet row with the nwell stepped down under them, and
-  Xn3 and Xn4 reach up with the nwell stepped up round them. Xp3 sits above
-  Xn3 and Xp4 beside Xn4.
-- Xp1 and Xp7 are covered by lvtn (125/44), 0.25 um beyond their diffusion on
-  every side. That covers the 0.18 um Magic grows round a low-Vt gate
-  (lvtn.4b) and the deck's 0.38 um width, and every other gate is at least
-  1.8 um away. Magic extracts both as pfet_01v8_lvt.
+- Xn3, Xn4, Xp1, Xp8 and Xp9 are single 8 um fingers, taller than a row.
+  Xp1, Xp8 and Xp9 reach down into the nfet row with the nwell stepped down
+  under them, and Xn3 and Xn4 reach up with the nwell stepped up round them.
+  Xp3 sits above Xn3 and Xp4 beside Xn4.
+- Xp1, Xp4, Xp7 and Xp9 are covered by lvtn (125/44), 0.25 um beyond their
+  diffusion on every side. That covers the 0.18 um Magic grows round a low-Vt
+  gate (lvtn.4b) and the deck's 0.38 um width, and every other gate is at
+  least 0.9 um away (Xn4 from Xp4's lvtn). Magic extracts all four as
+  pfet_01v8_lvt.
 - Magic extracts a 0.35 um segment as the kit's res_high_po_0p35, and LVS
   compares its length. That model reads 22.5 kohm at l 19.8 at tt, against
   20.2 kohm for the generic res_high_po at w 0.35, so the schematic lists Xd1
   to Xd3 as res_high_po_0p35 at l 17.725 (20.2 kohm at tt). The two models
   differ by up to 3 % at the high and low resistor corners.
-- Each chain carries one rpm and psdm box over all its segments, because
-  0.35 um segments at the 1.4 um pitch leave 0.13 um gaps between their own.
-- hold runs on met4 under the segments, n1 runs up to its chain on met3, and
-  n4 reaches Xc4 on met4 across the row.
+- One rpm and one psdm box cover the whole band of segments, because 0.35 um
+  segments at the 1.4 um pitch leave 0.13 um gaps between their own boxes,
+  also towards the chain beside them.
+- hold runs on met4 under the segments and rises over the n4 pull-up into the
+  field gap. n1 passes under the rc wire on met2 to its chain. Xu1 takes VDD
+  from the n-well rail in met1, and n4d returns to the gate of Xp9 on met3.
+- n4 crosses the row on met4 to the top of its two chains. n4 and n4d rise on
+  met5 beside the chains and run left over the field's bottom row to Xc4 and
+  Xcl, about 140 and 210 um of wire. Each via4 lands just outside its plate,
+  because Magic cuts a plate's via3 contact short where a via4 comes near it.
+  On the capacitance-only extraction n4 carries 162 fF of wiring and n4d
+  115 fF, against 1.3 and 1 pF of plate, and rc couples 12 fF to n4d and
+  6 fF to n4.
 - Each chain starts on the side CHAINS gives it and ends on the side its count
   sets. The script stops if a free end is not on the side its wiring expects.
 
-With the trigger and the redrawn ladders in one layout, the CI run of
-b343b8d reads the ramp row at 0.0125 to 0.0673 V, the leakage row at 0.545 uA
-(ff_hot) and the powered positive pulse at 3.60 to 4.15 V on the extracted
-core (doc/esd_sizing.md).
+With the earlier trigger (13-segment timer, no release path) and the
+redrawn ladders in one layout, the CI run of b343b8d read the ramp row at
+0.0125 to 0.0673 V, the leakage row at 0.545 uA (ff_hot) and the powered
+positive pulse at 3.60 to 4.15 V on the extracted core (doc/esd_sizing.md).
+
+The present drawing passes `make layout && signoff run
+signoff/umbgate_core.toml --only drc,lvs`, with no violation in the KLayout
+deck or Magic's full rules and 165 devices and 14 ports matched. The ramp
+and power-up benches at tt (`signoff sim signoff/umbgate.toml ramp powerup
+--corner tt`) read the figures below on the capacitance-only extraction,
+beside the same run with `--schematic`.
+
+| Figure | Extracted core | Schematic | Row's limit |
+|---|---|---|---|
+| ramp vgate_max_v | 0.0137 V | 0.0118 V | at most 0.3 V |
+| ramp vdd_at_peak_v | 0.282 V | 0.251 V | |
+| ramp trigger_tau_us | 0.432 us | 0.413 us | |
+| powerup vdd_min_pct | 99.87 % | 99.87 % | at least 95 % |
+| powerup vgate_late_v | 1.8e-9 V | 6.7e-11 V | at most 0.3 V |
+| powerup gate_crossings | 2 | 2 | |
+| powerup isupply_end_ma | 0.229 mA | 0.229 mA | |
+| powerup lead_peak_v | 0.418 V | 0.408 V | |
+
+The wiring on rc lengthens the detector's time constant by about 5 %.
 
 ## Not drawn
 
