@@ -3,13 +3,14 @@ CORE_CONFIG := signoff/umbgate_core.toml
 CORNER ?= tt
 OUT ?=
 JOBS ?=
-BENCHES := sparam noise tlp ramp leakage replica power function twotone model testmode
+BENCHES := sparam noise tlp tlp_powered ramp powerup leakage replica power function twotone model testmode
 ALL_CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_cold
 CROSSING_CORNERS := ss_cold_low_rc,ff_hot_high_rc,ff_hot_low_vdd
 CROSSING_BENCHES := tlp ramp leakage replica sparam noise power
 REPLICA_CORNERS := ss_cold ff_cold tt
+EVENT_BENCHES := powerup_strong brownout tlp_powered_long ramp_shapes
 
-.PHONY: typical check deps test signoff decoder-netlist tables pending crossings replica-300 long-pulse rc-check layout layout-png model-sweep test-limits datasheet-plots $(addprefix bench-,$(BENCHES))
+.PHONY: typical check deps test signoff decoder-netlist tables pending crossings replica-300 long-pulse supply-events rc-check layout layout-png model-sweep test-limits datasheet-plots $(addprefix bench-,$(BENCHES))
 
 # whole input at the typical corner, one bench after another, then one table
 typical: layout decoder-netlist
@@ -77,6 +78,16 @@ replica-300:
 # the clamp's on-time under a 1 us pulse at every corner
 long-pulse:
 	signoff sim runs/long_pulse.toml tlp_long --corner $(ALL_CORNERS) -j 5 --out build/long_pulse
+
+# supply events that fire the detector, at every corner, and the power-up with its step
+# halved at tt; the figures go into doc/esd_sizing.md
+supply-events: layout
+	@status=0; \
+		signoff sim runs/supply_events.toml $(EVENT_BENCHES) --corner $(ALL_CORNERS) -j 5 \
+			--out build/supply_events || status=$$?; \
+		signoff sim runs/supply_events.toml powerup powerup_half_step --corner tt -j 2 \
+			--out build/supply_events_step || status=$$?; \
+		exit $$status
 
 # the short benches on the core extracted with wiring resistance, one folder a group
 rc-check: layout

@@ -8,7 +8,8 @@ the drawn core, the model and the test-mode level was read again (G1 to G5).
 Deriving the production limits found one more (P1). A review of the built
 design (H1 to H12) is being closed in parts: the protection's findings H7,
 H8, H11 and H12 and the LNA's H6, H9 and H10 are below, and H1 to H5 are
-still open. Each
+still open. A review of the protection's second pass found H13 and H14, and
+a review of the plan for its third pass found U1 to U6. Each
 finding below is kept with the failing case that showed it, how serious it
 is, what we changed, and the test or run that now covers it. Severity is *serious* where a row of the
 specification would be missed, and *minor* where a figure reads a little off.
@@ -395,3 +396,100 @@ specification would be missed, and *minor* where a figure reads a little off.
        runs the replica, noise, sparam and tlp benches on the RC netlist
        with those estimates taken out: +2.99 V and -2.88 V worst at ss_cold
        (doc/layout.md, doc/esd_sizing.md).
+   * - H13
+     - VDD brought up in 1 us through 10 ohm: the clamp turned on and held
+       VDD below 95 % of its supply for over 100 us. On the extracted core of
+       a69ab75 at tt VDD sat at 37.1 % from 5 to 10 us with the gate at
+       0.855 V and 88 mA from the supply. The clamp's release stepped VDD
+       ahead of the RC node, which fired the detector and emptied the timer
+       again.
+     - serious
+     - Xp9 ties the RC node to VDD from 50 ns after n4 falls until 50 ns
+       after it rises, so the node rides the release and the detector only
+       starts the timer, which now has 15 segments. Xp4 is low-Vt so that n4
+       rises with VDD held near 0.8 V. Two earlier fixes are in
+       doc/failures/trigger_release_refire.md.
+     - The powerup bench (core alone, 1 us through 10 ohm, 10 us, maximum
+       step 1 ns) at every corner with own rows powerup_supply (VDD at least
+       95 % from 5 us on) and powerup_clamp_off (gate at most 0.3 V from
+       5 us on). Extracted, before CI: 99.86 % and 2.9 nV worst, one firing
+       and one release at tt and ss_cold, two at ss_hot.
+   * - H14
+     - A linear ramp to 1.98 V in 5 us on the extracted core at ss_hot
+       lifted the gate to 0.421 V with VDD at 0.735 V, and an exponential
+       reaching 99 % at 10 us to 0.803 V. The start-up plates held n3 high
+       and n4 low while the chain was in weak inversion.
+     - medium
+     - Five segments (48 kohm) from VDD to n4 lift n4 about 60 ns behind the
+       supply with Xc4, so Xp5 stays off on ramps of microseconds while a
+       10 ns pulse edge still finds n4 low.
+     - The ramp row at every corner and the ramp_shapes bench of ``make
+       supply-events`` (own row ramp_exponential, the linear 5 us ramp
+       printed): extracted, 0.043 to 0.053 V on the exponential and 0.024 to
+       0.030 V on the 5 us ramp. The tlp rows at every corner show the edge
+       still turns the clamp on.
+   * - U1
+     - +0.5 A with the supply up through 10 ohm, run on after the pulse: the
+       gate stayed at 0.78 to 0.82 V and VDD at 0.78 to 1.1 V for 11 us at
+       tt, ff_hot and ff_cold. On the extracted core of a69ab75 at tt VDD
+       read 47.3 % from 2.13 to 3.13 us. The bench stopped at 125 ns.
+     - serious
+     - The release of H13. The tlp_powered bench runs each polarity on to
+       3.13 us in a second run.
+     - Own rows pulse_release_supply and pulse_release_clamp_off in both
+       polarities over the last microsecond, at every corner in CI, and the
+       same rows to 10 us in ``make supply-events``: extracted, VDD at least
+       98.0 % to 10 us. At 3 us the least is 95.8 % at ss_cold, where M1's
+       gate, kicked through the DC block by the pulse, still draws extra
+       current.
+   * - U2
+     - The planned brown-out (1.0 V back to the supply in 1 us) leads the RC
+       node by 0.27 to 0.30 V and could never fire the detector.
+     - serious
+     - A dip to 0.3 V with 1 us edges, through 10 and 0.5 ohm, with the peak
+       lead printed. It leads by 0.39 to 0.59 V, which fires the clamp at
+       tt and ss_hot (and at ff_hot through 0.5 ohm) but not at ss_cold,
+       ff_cold or ff_hot through 10 ohm, where the lead stays under the
+       detector's switching point of about 0.55 V.
+     - The brownout bench of ``make supply-events`` with its release rows at
+       every corner: VDD at least 99.86 %, the gate at most 1.7 uV from 5 us
+       after the return. Where the clamp does not fire the case proves
+       nothing about the release; the power-up and the powered pulse cover
+       it there.
+   * - U3
+     - A first crossing of 95 %, or a gate parked just under 0.5 V, passes a
+       clamp that stays on or draws milliamperes.
+     - serious
+     - The rows hold VDD and the gate continuously over the end of a stated
+       window, and the final supply current and the number of gate crossings
+       of 0.3 V are printed.
+     - powerup, tlp_powered and the supply-event benches print
+       ``gate_crossings`` and ``isupply_end_ma``: 0.22 to 0.23 mA at the end
+       of every power-up, the level's bias and leakage.
+   * - U4
+     - The planned benches came to about 60 us of transient a corner, 19 to
+       28 minutes on 8 cores.
+     - serious
+     - CI keeps one power-up of 10 us through 10 ohm and the powered pulse's
+       release to 3 us; the rest is ``make supply-events``.
+     - ``.ci/run`` prints the run time of the powerup and tlp_powered
+       benches and its share on 8 cores. ``make supply-events`` took about
+       60 minutes at five corners on five cores, its figures in
+       doc/esd_sizing.md.
+   * - U5
+     - The gate rises at VDD 0.6 to 0.8 V, where an exponential reaching 99 %
+       at 10 us climbs faster (0.59 V/us) than the 5 us linear ramp.
+     - medium
+     - The exponential with a 2.17 us time constant is the margin row, the
+       linear 5 us ramp printed beside it.
+     - ramp_shapes in ``make supply-events``, as under H14.
+   * - U6
+     - The powered pulse at tt run on from the CI deck ended with the gate
+       at 0.82 V with a 0.5 or 2 ns step and let go with 5 ns.
+     - serious
+     - Every release case runs with a maximum step of 1 ns or less (0.2 ns
+       in the powered pulse, whose falling edge stalled with coarser steps,
+       doc/failures/tlp_powered_falling_edge.md).
+     - powerup_half_step in ``make supply-events`` reruns the powerup bench
+       at tt with 0.5 ns: 99.8728 % and 1.84 nV with either step, two gate
+       crossings both times.

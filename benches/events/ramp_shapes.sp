@@ -8,9 +8,8 @@ umbgate supply ramps to 1.98 V of other shapes, clamp gate held off
 * An exponential that reaches 99 % of 1.98 V at 10 us (time constant 2.17 us),
 * steepest where the chain comes alive, and a linear ramp in 5 us, twice the
 * slope of the ramp row.
-Vexp vdd_exp 0 EXP(0 1.98 0 2.17u 100u 1u)
-Vlinear vdd_linear 0 PWL(0 0 5u 1.98 20u 1.98)
-Bsupply vdd_src 0 V = {shape} * v(vdd_exp) + {1 - shape} * v(vdd_linear)
+Vexp vdd_src vdd_mid EXP(0 {1.98 * shape} 0 2.17u 100u 1u)
+Vlinear vdd_mid 0 PWL(0 0 5u {1.98 * (1 - shape)} 20u {1.98 * (1 - shape)})
 Rsupply vdd_src vdd 0.5
 Iref vdd iref PWL(0 0 10u 150u)
 
@@ -27,6 +26,7 @@ let gate = v(xdut.xcore.clamp_gate)
 let vgate_exp_v = vecmax(gate)
 let vdd_at_exp_peak_v = vecmax((gate ge vgate_exp_v) * v(vdd))
 echo "vgate_exp_v = $&vgate_exp_v"
+meas tran vdd_half_us when v(vdd)=0.99 rise=1
 echo "vdd_at_exp_peak_v = $&vdd_at_exp_peak_v"
 
 alterparam shape = 0

@@ -5,7 +5,9 @@ VSS (Dn). A positive pulse flows through Dp into VDD, through the rail clamp
 and out on VSS. A negative pulse flows from VSS through Dn. The clamp is a
 4500 um nfet_01v8 whose gate is driven by an RC detector with a low-Vt edge
 sensor, a hold timer and a chain of inverters, and a 25.8 pF MIM bank on VDD
-holds the unpowered rail while the chain turns the clamp on. Figures are from
+holds the unpowered rail while the chain turns the clamp on. The timer alone
+sets how long the clamp stays on, and the RC node is tied to VDD across the
+release, so a release is final. Figures are from
 the schematic unless a line says extracted.
 
 ## Pad diodes
@@ -127,10 +129,12 @@ derives the time constant from the RC node's lag behind the 0.198 V/us ramp
 
 The RC node drives one device, a low-Vt PMOS (pfet_01v8_lvt, 8/0.5 um) from
 VDD, against 60 kohm of narrow res_high_po (three 0.35 um segments) to VSS.
-It conducts once VDD runs about 0.4 V ahead of the RC node, whatever the
-supply: on an unpowered rail from the first half volt of the pulse edge, and
-with the supply up as soon as the pulse lifts VDD 0.4 V over the level the RC
-node holds. A 10 us ramp leads the node by only the time constant times the
+It starts to conduct once VDD runs about 0.4 V ahead of the RC node,
+whatever the supply, and the buffer after it switches at a lead of about
+0.55 V at tt (a brown-out that led the node by 0.56 V lifted n1 to 0.79 V
+and left f low). It fires on an unpowered rail from the first volt of the
+pulse edge, and with the supply up once the pulse lifts VDD that far over the
+level the RC node holds. A 10 us ramp leads the node by only the time constant times the
 slope, 0.11 V at most, so the sensor stays off on the ramp. A resistor, not a
 transistor, holds its output n1 low, so n1 stays low at any supply on the
 ramp. A buffer of two inverters (the first with a low-Vt 1/0.35 um pull-up,
@@ -138,17 +142,40 @@ so its output stays high on a ramp below 0.6 V) gives f, which drives a
 40 um NMOS that empties the hold plate and a 24 um NMOS that pulls the last
 inverter's input n4 down directly.
 
-The hold timer is a copy of the RC network: the same 13 segments from VDD
-and the same 40 by 40 um MIM to VSS. While the sensor sees a pulse, the 40 um
-NMOS empties the plate. Once the sensor lets go, the timer refills through
-its resistor alone, and the next inverter (PMOS 2/0.25 um against NMOS
-8/0.15 um, trip near 0.37 of VDD) releases the clamp about 0.46 timer
-constants later. With the supply up the plate starts full, so the 24 um
-pull-down on n4 turns the clamp on at once, and the timer takes over as the
-plate empties. The 40 um discharge was 16 um in the first try of this
+The hold timer is 15 of the same segments from VDD (about 145 kohm) and the
+same 40 by 40 um MIM to VSS. On an unpowered rail the plate starts empty.
+With the supply up it starts full, the 24 um pull-down on n4 turns the clamp
+on at once, and the 40 um NMOS empties the plate while the sensor sees the
+pulse. The timer refills through its resistor alone, and the next inverter
+(PMOS 2/0.25 um against NMOS 8/0.15 um, trip near 0.37 of VDD at full
+supply) releases the clamp once the node has passed its trip. The 40 um discharge was 16 um in the first try of this
 detector: at ff_hot the sensor let go before a full plate was empty, the hold
 node stopped at 0.46 V against a 0.47 V trip, and the pad reached 4.51 V
 (doc/failures/powered_pulse_lvt_detector.md).
+
+### Release
+
+The clamp's own release is a step of VDD. With the supply behind 10 ohm the
+clamp holds VDD near 0.8 V while it is on, and the RC node follows it down.
+When the clamp lets go VDD returns to its supply within nanoseconds, far
+ahead of the node, and in the second pass this fired the detector again and
+emptied the timer, so a 1 us power-up or a powered pulse left the clamp on
+for good (H13, U1, doc/failures/trigger_release_refire.md). Xp9, an 8/0.35 um
+low-Vt PMOS from VDD to the RC node, is gated by n4d, which follows n4
+through five segments (48 kohm) and a 1 pF MIM, about 50 ns behind. The RC
+node is therefore tied to VDD from 50 ns after the clamp turns on until
+50 ns after it lets go. It rides the step of the release, and the detector
+starts from the new level. A supply still rising after a release can fire it
+again, but each firing starts from a higher VDD, so the cycle ends once the
+supply has settled.
+
+The detector therefore only starts the timer. On an unpowered pulse n4d
+starts at VSS, the RC node is tied to VDD from the first half volt, and the
+timer alone sets the on-time, hence its 15 segments. With VDD held near
+0.8 V the standard-Vt PMOS of the chain is barely on, so Xp4, which lets n4
+rise at the end of the timer, is low-Vt (4/0.35 um).
+
+### Supply ramps
 
 On a slow supply ramp the timer node follows VDD through its resistor just as
 the RC node does, so the ramp bench reads gate peaks of tens of millivolts.
@@ -164,6 +191,14 @@ every standard-Vt PMOS that is off when powered has L = 0.25 um or more. The
 low-Vt sensor has L 0.5 um, which keeps its off current near 0.13 uA at
 ff_hot. Five of the 0.69 um segments (48.2 kohm) from the clamp gate to VSS
 hold the clamp off with no supply.
+
+Below about 0.8 V of supply the chain is in weak inversion, and the start-up
+plates of the next section held n3 high and n4 low there, so a 5 us ramp
+lifted the gate to 0.42 V at ss_hot with VDD at 0.6 to 0.8 V (H14). Five
+segments (48 kohm) from VDD to n4 now lift n4 with the supply, about 60 ns
+behind it with Xc4, which keeps the 200 um Xp5 off on a ramp of microseconds
+and leaves n4 low for the first tens of nanoseconds of a pulse edge. The ramp
+bench now reads 0.010 to 0.013 V on the schematic at the five corners.
 
 ### Pulse with the supply up
 
@@ -190,11 +225,19 @@ reads the figures below on the extracted core in the CI run of b343b8d.
 
 The negative pulse needs no trigger and meets its row. The positive one
 misses at four corners and meets at ss_hot: VDD peaks 0.65 to 1.03 V above
-its supply before the clamp holds it, because the sensor waits for its 0.4 V
-lead, and the buffer, the n4 pull-down and Xp5 follow. The row stays in
-signoff/pending with its figures. A faster path to the clamp gate that skips
-the 1.3 pF start-up plate on n4 is the lever left; a wider sensor PMOS takes
-about 0.1 V off for another 0.13 uA at ff_hot.
+its supply before the clamp holds it. A fourth attempt sped up the chain
+(Xn6 and Xp8 doubled, the sensor doubled, a smaller Xc4) and doubled the
+decap. None lowered the ff_cold peak, and more decap raised it, because the
+detector then reaches its lead later and at a larger pulse current
+(doc/failures/powered_pulse_faster_chain.md). The bound is the detector's
+lead of about 0.55 V: at ff_cold VDD must pass about 2.5 V before the clamp
+is asked to turn on, and the diodes and Rdp add 1.2 to 1.4 V. A lead below
+0.3 V would leave no margin on the ramps. The row stays in signoff/pending
+with its figures.
+
+Both powered runs go on to 3 us after the pulse, and the release rows (VDD
+at least 95 % of the corner supply and the clamp gate below 0.3 V over the
+last microsecond) are in "Supply events" below.
 
 ### Start-up on the pulse edge
 
@@ -213,28 +256,107 @@ comes up, and that inverter's output needs no plate.
 The long-pulse bench (benches/tlp_long.sp) holds +0.5 A for 1 us from the tlp
 bench's 50 ohm line and prints how long the clamp gate stays above VDD/2
 (`make long-pulse`, which runs `signoff sim runs/long_pulse.toml tlp_long` at
-the five corners). The figures below are from the layout of revision
-b343b8d, on the extracted core with the level's high-corner estimates: the
-target's command at -j 3 for tt, ss_cold and ss_hot (59 to 68 minutes a
-corner, three at once), and `signoff sim runs/long_pulse.toml tlp_long
---corner ff_hot,ff_cold -j 2 --out build/long_pulse_ff` for the other two
-(about 70 minutes each). The first run was ended once its three corners had
-printed, so that the fast corners did not run twice.
+the five corners). The timer alone now sets the on-time, so the clamp lets go
+within the 1 us pulse at every corner. The figures below are from the
+schematic (`signoff sim runs/long_pulse.toml tlp_long --corner
+tt,ss_cold,ss_hot,ff_hot,ff_cold --schematic`); the extracted core was not
+rerun on this bench, which takes about 70 minutes a corner.
 
-| Corner | clamp_on_ns | Released within the pulse | pad_held_ns | Pad peak in the first 240 ns |
-|---|---|---|---|---|
-| tt | 1008.1 | no | 658.7 | 3.196 V |
-| ss_cold | 1007.9 | no | 764.2 | 3.392 V |
-| ss_hot | 1008.2 | no | 838.0 | 3.120 V |
-| ff_hot | 1008.3 | no | 1010 (never over 3.6 V) | 3.024 V |
-| ff_cold | 1007.9 | for a moment, near the end | 522.9 | 3.303 V |
+| Corner | clamp_on_ns | pad_held_ns | Pad peak in the first 240 ns |
+|---|---|---|---|
+| tt | 441.6 | 381.7 | 3.196 V |
+| ss_cold | 597.3 | 544.9 | 3.390 V |
+| ss_hot | 556.6 | 493.7 | 3.117 V |
+| ff_hot | 321.7 | 303.6 | 3.026 V |
+| ff_cold | 353.0 | 336.8 | 3.304 V |
 
-With the low-Vt sensor and the 40 um plate discharge the clamp now stays on
-for the whole 1 us pulse at every corner, where the first trigger let go after
-446.8 ns at ff_hot. clamp_on_ns is therefore a lower bound. pad_held_ns is
-the time until the pad passes 3.6 V, counted from the clamp turning on; the
-gate sags as the timer plate refills, and the pad passes 3.6 V after 522.9 ns
-at ff_cold, more than twice the tlp pulse, while the clamp is still on.
+The clamp_on_time row (at least 240 ns, twice the tlp pulse) is met with
+82 ns to spare at ff_hot. The second pass held the clamp on for the whole
+1 us, because the detector kept the timer empty while VDD led its node. That
+same hold is what kept the clamp on after a supply step. A pulse longer than
+about 300 ns now outlasts the on-time, and the pad passes 3.6 V within about
+60 ns of the release (pad_held_ns, the time until the pad passes 3.6 V counted
+from the clamp turning on). The bench stops at 6 V on the pad, so whether the
+detector fires again later in such a pulse was not run.
+
+## Supply events
+
+A supply that rises faster than about 2 us fires the clamp, so every such
+event must end with the clamp released and the supply back. The release rows
+hold VDD at or above 95 % of the corner supply and the clamp gate below
+0.3 V continuously over the end of a stated window, with a maximum time step
+of 1 ns or less, since a coarser step hides a refiring. Each bench also
+prints the number of times the gate crosses 0.3 V, the supply current at the
+end and the detector's peak lead (VDD minus the RC node). A firing and its
+release make two crossings.
+
+CI carries the power-up bench (benches/powerup.sp: the core alone with its
+decap, VDD from 0 to the corner supply in 1 us through 10 ohm, rows from
+5 to 10 us) and the powered pulse's release (benches/tlp_powered.sp, rows
+from 2.13 to 3.13 us). Their figures are in "Results" below.
+
+`make supply-events` runs the rest on the extracted core at the five
+corners, with the level's estimates (`signoff sim runs/supply_events.toml
+powerup_strong brownout tlp_powered_long ramp_shapes --corner
+tt,ss_cold,ss_hot,ff_hot,ff_cold -j 5` and the power-up with its step halved
+at tt). The figures below are from that target on the layout of this
+revision, run beside other jobs in about 41 minutes; ramp_shapes was rerun
+alone after a fix to its supply source (`signoff sim runs/supply_events.toml
+ramp_shapes --corner tt,ss_cold,ss_hot,ff_hot,ff_cold -j 3`), because the
+first deck's behavioural source stepped VDD to 1 V within 13 ns.
+
+| Power-up, 1 us through 0.5 ohm, rows from 5 to 15 us | tt | ss_cold | ss_hot | ff_hot | ff_cold | Limit |
+|---|---|---|---|---|---|---|
+| Least VDD (%) | 99.99 | 99.99 | 99.99 | 99.99 | 99.99 | at least 95 |
+| Highest gate (nV) | 1.8 | 1.7 | 2.9 | 5.0 | 1.3 | below 0.3 V |
+| Gate crossings | 2 | 2 | 2 | 2 | 2 | |
+| Peak supply current (A) | 0.43 | 0.60 | 0.48 | 0.26 | 0.25 | |
+| Peak lead (V) | 0.418 | 0.556 | 0.402 | 0.346 | 0.435 | |
+
+| Brown-out to 0.3 V, 1 us edges, rows from 13 to 18 us | tt | ss_cold | ss_hot | ff_hot | ff_cold | Limit |
+|---|---|---|---|---|---|---|
+| Peak lead, 10 ohm (V) | 0.567 | 0.588 | 0.552 | 0.391 | 0.519 | |
+| Gate crossings, 10 ohm | 4 | 0 | 2 | 0 | 0 | |
+| Least VDD, 10 ohm (%) | 99.87 | 99.86 | 99.86 | 99.88 | 99.88 | at least 95 |
+| Highest gate, 10 ohm (uV) | 0.27 | 0.002 | 0.062 | 0.005 | 0.001 | below 0.3 V |
+| Peak lead, 0.5 ohm (V) | 0.570 | 0.589 | 0.555 | 0.393 | 0.520 | |
+| Gate crossings, 0.5 ohm | 4 | 0 | 4 | 4 | 0 | |
+| Least VDD, 0.5 ohm (%) | 99.99 | 99.99 | 99.99 | 99.99 | 99.99 | at least 95 |
+| Highest gate, 0.5 ohm (uV) | 1.7 | 0.002 | 0.27 | 0.91 | 0.001 | below 0.3 V |
+
+| Powered pulse run to 10 us, rows from 5 us | tt | ss_cold | ss_hot | ff_hot | ff_cold | Limit |
+|---|---|---|---|---|---|---|
+| Least VDD, +0.5 A (%) | 98.22 | 98.04 | 98.03 | 98.37 | 98.38 | at least 95 |
+| Highest gate, +0.5 A (mV) | 0.32 | 0.32 | 0.32 | 0.32 | 0.32 | below 0.3 V |
+| Gate crossings, +0.5 A | 4 | 2 | 2 | 4 | 2 | |
+| Least VDD, -0.5 A (%) | 98.22 | 98.04 | 98.03 | 98.37 | 98.38 | at least 95 |
+| Highest gate, -0.5 A (mV) | 0.32 | 0.32 | 0.32 | 0.32 | 0.32 | below 0.3 V |
+
+| Ramps to 1.98 V | tt | ss_cold | ss_hot | ff_hot | ff_cold | Limit |
+|---|---|---|---|---|---|---|
+| Exponential reaching 99 % at 10 us, gate peak (V) | 0.049 | 0.051 | 0.053 | 0.045 | 0.043 | 0.3, own row |
+| Linear in 5 us, gate peak (V) | 0.027 | 0.029 | 0.030 | 0.025 | 0.024 | |
+
+Every row is met. The powered level draws its LNA current through the
+10 ohm, so VDD sits at 98 % of the supply before the pulse. After a
+positive pulse the clamp fires once or twice, and after a negative one not
+at all. In the CI window (2.13 to 3.13 us) VDD reads 95.8 % at ss_cold, the
+least of any case: the pulse kicks M1's gate through the DC block (to about
+2.8 V on the edge and -0.9 V as it ends), and M1 draws up to 17 mA while its
+bias recovers. That is the LNA's recovery, not the clamp's. The same kick
+leaves M1's gate at 2.6 to 2.9 V for at least 10 ns after a negative pulse
+(tt, schematic), above the thin oxide's supply, which the protection does
+not address.
+
+The brown-out fires the clamp at tt and ss_hot, and at ff_hot through
+0.5 ohm. At ss_cold and ff_cold, and at ff_hot through 10 ohm, the lead stays
+at 0.39 to 0.59 V, below the detector's switching point at those corners, and
+the clamp stays off (gate at most 0.072 V), so those cases show only that a
+fast return does not hang the trigger.
+
+The power-up bench at tt with a maximum step of 0.5 ns against 1 ns reads
+99.8728 % and 1.84 nV both times, with two crossings and the same lead to
+0.1 mV.
 
 ## Supply decap
 
