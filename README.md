@@ -146,12 +146,15 @@ fingers (doc/layout.md). On the core extracted with resistance the replica
 now reads +1.65 % at tt and +1.73 % at ss_hot, where it read -17.65 % with
 the ground through the guard ring's met1 (doc/bias_design.md).
 
-The protection fires with the supply up, but not yet soon enough: with VDD
-held at its corner supply through 10 ohm, +0.5 A takes the pad to 3.60 to
-4.16 V, so the own powered row is met only at ss_hot and is listed in
-signoff/pending after three recorded attempts
-(doc/failures/powered_pulse_*.md). The unpowered pulse rows of the
-specification are met.
+Every firing of the clamp ends. A supply brought up in 1 us, a brown-out
+to 0.3 V and a powered pulse each fire it once or twice, and it lets go with
+VDD back at its supply, because the RC node is tied to VDD across each
+release (doc/esd_sizing.md, "Release" and "Supply events"). The clamp does
+not fire soon enough with the supply up: with VDD held at its corner supply
+through 10 ohm, +0.5 A takes the pad to 3.59 to 4.17 V, so the own powered
+row is met only at ss_hot and is listed in signoff/pending after four
+recorded attempts (doc/failures/powered_pulse_*.md). The unpowered pulse
+rows of the specification are met.
 
 The model (umbgate/model.py, doc/model.md) takes every parameter from block
 runs at the corner being judged: M1 and M2 fitted from AC and .noise runs at
@@ -221,8 +224,8 @@ Runs outside CI, recorded in doc/: `make rc-check` (the short benches on
 the core extracted with resistance; an operating point takes about a minute
 on that netlist, a pulse or an S-parameter sweep about an hour a corner;
 doc/layout.md and doc/esd_sizing.md), `make crossings` (doc/crossings.md),
-`make replica-300` (doc/bias_design.md), `make long-pulse`
-(doc/esd_sizing.md), `make layout-png` (doc/umbgate_core_layout.png),
+`make replica-300` (doc/bias_design.md), `make long-pulse` and `make
+supply-events` (doc/esd_sizing.md), `make layout-png` (doc/umbgate_core_layout.png),
 `make model-sweep` (doc/model.md and its plots), `make test-limits`
 (doc/test_limits.md, after the two before it) and `make datasheet-plots`
 (the datasheet's curves).

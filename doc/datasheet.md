@@ -199,13 +199,38 @@ capacitance, from the model:
 The pad diodes and the rail clamp protect the pad whether the die is powered
 or not. Unpowered, the pulse rows hold at every corner (3.39 V worst against
 3.6 V at 0.5 A). With the supply up, the trigger fires once the pulse lifts
-VDD about 0.4 V above the level its RC node holds, and the clamp turns on
-once VDD peaks at 2.5 to 2.8 V. A +0.5 A pulse then takes the pad to 3.60 to
-4.16 V, above the 3.6 V aim at four corners, so a powered pad is protected
+VDD about 0.55 V above the level its RC node holds, and the clamp turns on
+once VDD peaks at 2.5 to 2.8 V. A +0.5 A pulse then takes the pad to 3.59 to
+4.17 V, above the 3.6 V aim at four corners, so a powered pad is protected
 to a lower current than an unpowered one; a -0.5 A pulse stays at 3.26 V or
-less. The VDD rail of the die sees up to 2.78 V during a +0.5 A pulse
+less. The VDD rail of the die sees up to 2.81 V during a +0.5 A pulse
 powered, and the supply's own source resistance (10 ohm in the bench) sets
-how much of the pulse it takes.
+how much of the pulse it takes. After the pulse the clamp holds the supply
+near 1 V for the timer's on-time and then lets go, and VDD is back above
+95 % of its supply within 3 us of the pulse at every corner (extracted core,
+tlp_powered bench).
+
+## Power-up
+
+The rail clamp watches how fast VDD rises, so the supply's ramp decides
+whether it fires. The figures are from the extracted core at the five
+corners (powerup bench and `make supply-events`, doc/esd_sizing.md).
+
+| Supply event | Clamp | Effect on the supply |
+|---|---|---|
+| Linear ramp to 1.98 V in 5 us or slower | stays off, gate at most 0.030 V | none |
+| Exponential to 1.98 V, time constant 2.17 us | stays off, gate at most 0.053 V | none |
+| Ramp to the supply in 1 us through 10 ohm | fires once (twice at ss_hot) for 0.12 to 0.47 us, then lets go | VDD above 95 % by 0.98 us, as the ramp ends |
+| Ramp to the supply in 1 us through 0.5 ohm | fires once and lets go | up to 0.60 A from the supply (ss_cold), back above 99.9 % by 5 us |
+| Dip to 0.3 V for 5 us, 1 us edges | fires at tt and ss_hot, not at ss_cold or ff_cold | back above 99.8 % within 5 us of the return |
+| +0.5 A discharge, supply through 10 ohm | fires once or twice, then lets go | near 1 V during the on-time, above 95 % within 3 us |
+
+Ramps between 1 and 5 us were not run, so a supply that rises in less than
+5 us should allow for the clamp drawing up to 0.6 A for up to 0.5 us. A
+current-limited regulator was not run. One that limits below the clamp's
+draw and still rises faster than about 1 V/us could see the clamp fire
+again after each release, so the supply should ramp in 5 us or more, or
+deliver at least 0.6 A.
 
 ## Stretch rows and open items
 

@@ -406,6 +406,9 @@ They miss the 3.3 V aim on this sign-off at ss_cold and ff_cold, by at most
 | clamp_drop_v | 1.100 | 1.153 | 1.151 | |
 | vdd_peak_v | 1.596 | 1.571 | 1.722 | |
 
+The tlp step rerun at tt and ss_cold on the redrawn trigger reads the same
+figures to the millivolt (doc/layout.md, "RC check").
+
 Both pulse rows are met on the drawn wiring at a true 0.5 A, under the 3.3 V
 aim at the three corners, and 0.31 to 0.40 V below the capacitance-only
 figures above, whose estimates stand at the kit's high-resistance corner.

@@ -370,6 +370,16 @@ expected, since the ground tie and the islands are off the pulse path. The
 capacitance-only pulse figures, with the level's high-corner estimates, are
 in doc/esd_sizing.md and the README.
 
+After the trigger was redrawn (revision 6fe54b2's netlist, the layout of
+4c5a84d), the tlp step was rerun at tt and ss_cold (`signoff sim
+runs/rc_check.toml tlp --corner tt,ss_cold -j 2 --out build/rc_check/tlp`,
+about 65 minutes beside other runs). It reads +2.795 V and -2.823 V at tt
+and +2.989 V and -2.880 V at ss_cold, at 0.520 and 0.517 A, the same as
+before to the millivolt, so the trigger's new devices and the two corner
+plates leave the pulse path as it was. The replica, noise and sparam steps
+were not rerun on this layout, since the trigger is off the RF and bias
+paths.
+
 ### LNA ground on the RC extraction
 
 With the centre column's VSS trunk and the LNA ring tied into the MIM
