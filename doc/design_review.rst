@@ -412,8 +412,8 @@ specification would be missed, and *minor* where a figure reads a little off.
      - The powerup bench (core alone, 1 us through 10 ohm, 10 us, maximum
        step 1 ns) at every corner with own rows powerup_supply (VDD at least
        95 % from 5 us on) and powerup_clamp_off (gate at most 0.3 V from
-       5 us on). Extracted, before CI: 99.86 % and 2.9 nV worst, one firing
-       and one release at tt and ss_cold, two at ss_hot.
+       5 us on). Extracted, before the CI run: 99.86 % and 4.9 nV worst,
+       one firing and its release at four corners, two at ss_hot.
    * - H14
      - A linear ramp to 1.98 V in 5 us on the extracted core at ss_hot
        lifted the gate to 0.421 V with VDD at 0.735 V, and an exponential

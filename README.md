@@ -91,7 +91,7 @@ corners); the testmode bench is the one to split before CI time is trimmed.
 | model_s11 (own) | at most -7 dB | -13.51 dB | ff_hot | met | model |
 | tlp_drive_positive (own) | at least 0.5 A | 0.509 A | ss_cold | met | extracted |
 | tlp_drive_negative (own) | at least 0.5 A | 0.511 A | ss_cold | met | extracted |
-| esd_powered_positive (own) | at most 3.6 V | 4.16 V | ff_cold | missed at four corners, listed in signoff/pending | extracted |
+| esd_powered_positive (own) | at most 3.6 V | 4.17 V | ff_cold | missed at four corners, listed in signoff/pending | extracted, run before CI |
 | esd_powered_negative (own) | at most 3.6 V | 3.26 V | ff_cold | met | extracted |
 | tlp_powered_drive_positive (own) | at least 0.5 A | 0.508 A | ss_cold | met | extracted |
 | tlp_powered_drive_negative (own) | at least 0.5 A | 0.511 A | ss_cold | met | extracted |
@@ -102,7 +102,21 @@ corners); the testmode bench is the one to split before CI time is trimmed.
 | testmode_pad_leakage (own) | within +/-100 nA | +0.91 nA | ff_hot | met | extracted, decoder as transistors |
 | testmode_lna_back (own) | 2.7 to 3.3 mA | 2.945 mA | ss_cold | met | extracted, decoder as transistors |
 | pad_capacitance (own) | at most 250 fF | 699 fF | ss_hot | missed, listed in signoff/pending | extracted |
+| powerup_supply (own) | at least 95 % | 99.86 % | ss_hot | met | extracted, run before CI |
+| powerup_clamp_off (own) | at most 0.3 V | 4.9 nV | ff_hot | met | extracted, run before CI |
+| pulse_release_supply_positive (own) | at least 95 % | 95.79 % | ss_cold | met | extracted, run before CI |
+| pulse_release_supply_negative (own) | at least 95 % | 96.71 % | ss_cold | met | extracted, run before CI |
+| pulse_release_clamp_off_positive, _negative (own) | at most 0.3 V | 0.68 mV | ss_cold | met | extracted, run before CI |
 | false_trigger, core alone (umbgate_core) | at most 0.3 V | 0.067 V | ss_hot | met | extracted |
+
+The rows marked "run before CI" come from `signoff sim signoff/umbgate.toml
+powerup tlp_powered --corner tt,ss_cold,ss_hot,ff_hot,ff_cold` on the
+extracted core of the redrawn layout (24e0726, doc/esd_sizing.md, "Pulse
+with the supply up"). The other rows are from the clean-clone run of 5720ade and
+were not refreshed for the new trigger, which is off the RF and bias paths.
+A clean-clone run of 253bd45 met every row but those of signoff/pending and
+the testmode rows at ff_cold, whose run passed its 30-minute time-out; the
+bench now has 50 minutes.
 
 The pulse rows are judged at a true 0.5 A (the drive rows hold the plateau
 current) with the level's diode and rail estimates (Rdp 2.0, Rdn 4.35,

@@ -211,17 +211,35 @@ and figures: a standard-Vt PMOS sensor that fired with VDD at 2.8 V (pad
 2.8 V (4.28 V), and the present low-Vt sensor, which fires with VDD at 2.4 to
 2.7 V. The powered bench (benches/tlp_powered.sp: the tlp bench's line and
 levels, VDD at the corner supply through 10 ohm, the die in normal mode)
-reads the figures below on the extracted core in the CI run of b343b8d.
+reads the figures below on the extracted core of the redrawn layout
+(24e0726, `signoff sim signoff/umbgate.toml powerup tlp_powered --corner
+tt,ss_cold,ss_hot,ff_hot,ff_cold -j 1`, run before the clean-clone CI runs,
+while mode_pins still drove LNA_OFF through a PWL source).
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | ff_cold | Limit |
 |---|---|---|---|---|---|---|
 | Supply (V) | 1.80 | 1.62 | 1.62 | 1.98 | 1.98 | |
-| vpad_pos_peak_v | 3.872 | 4.064 | 3.599 | 3.654 | 4.149 | 3.6, own row |
-| vdd_peak_v | 2.652 | 2.649 | 2.516 | 2.625 | 2.779 | |
-| vgate_max_v | 1.140 | 1.176 | 1.183 | 1.107 | 1.046 | |
+| vpad_pos_peak_v | 3.875 | 4.063 | 3.593 | 3.690 | 4.171 | 3.6, own row |
+| vdd_peak_v | 2.657 | 2.652 | 2.512 | 2.654 | 2.809 | |
+| vgate_max_v | 1.140 | 1.176 | 1.183 | 1.107 | 1.045 | |
 | ipad_pos_a | 0.512 | 0.508 | 0.513 | 0.515 | 0.511 | 0.5, own row |
-| vpad_neg_peak_v | 3.201 | 3.257 | 3.125 | 3.124 | 3.257 | 3.6, own row |
+| vpad_neg_peak_v | 3.202 | 3.257 | 3.125 | 3.125 | 3.257 | 3.6, own row |
 | ipad_neg_a | 0.512 | 0.511 | 0.514 | 0.514 | 0.511 | 0.5, own row |
+| vdd_min_pos_pct, 2.13 to 3.13 us | 98.22 | 95.79 | 98.03 | 98.37 | 98.38 | 95, own row |
+| vdd_min_neg_pct, 2.13 to 3.13 us | 98.22 | 96.71 | 98.03 | 98.37 | 98.38 | 95, own row |
+| vgate_late_pos_v (mV) | 0.32 | 0.68 | 0.32 | 0.32 | 0.32 | 300, own row |
+
+| Power-up bench, 1 us through 10 ohm | tt | ss_cold | ss_hot | ff_hot | ff_cold | Limit |
+|---|---|---|---|---|---|---|
+| vdd_min_pct, 5 to 10 us | 99.87 | 99.86 | 99.86 | 99.88 | 99.88 | 95, own row |
+| vgate_late_v (nV) | 1.8 | 1.7 | 2.9 | 4.9 | 1.3 | 0.3 V, own row |
+| gate_crossings | 2 | 2 | 4 | 2 | 2 | |
+| isupply_end_ma | 0.229 | 0.223 | 0.225 | 0.234 | 0.233 | |
+| lead_peak_v | 0.418 | 0.556 | 0.402 | 0.342 | 0.435 | |
+
+On the layout of a69ab75, with the second-pass trigger, the same decks at tt
+read 37.1 % and 0.855 V for the power-up and 47.3 % for the positive
+release.
 
 The negative pulse needs no trigger and meets its row. The positive one
 misses at four corners and meets at ss_hot: VDD peaks 0.65 to 1.03 V above
