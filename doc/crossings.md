@@ -77,6 +77,23 @@ at ss_cold_low_rc, 11.95 dB for S21 at ff_hot_high_rc and 353 to 377 fF of
 pad capacitance. On the schematic of 042b1e7, before the core was drawn, it
 read 3.283 V, 13.33 dB and 174 to 198 fF.
 
+### Third trigger
+
+With the trigger redrawn for its release (layout of 24e0726), the protection
+benches were rerun alone at the three crossings (`signoff sim
+runs/crossings.toml ramp leakage tlp --corner
+ss_cold_low_rc,ff_hot_high_rc,ff_hot_low_vdd -j 1`, extracted). Every row
+holds, and the RF, replica and power benches were not rerun, since the
+trigger is off their paths.
+
+| Figure | Limit | ss_cold_low_rc | ff_hot_high_rc | ff_hot_low_vdd |
+|---|---|---|---|---|
+| ramp vgate_max_v | at most 0.3 V | 0.011 V | 0.017 V | 0.013 V |
+| leakage iclamp_ua | at most 1 uA | 0.0018 uA | 0.545 uA | 0.402 uA |
+| tlp vpad_pos_peak_v | at most 3.6 V | 3.395 V | 3.024 V | 3.024 V |
+| tlp vpad_neg_peak_v | at most 3.6 V | 3.258 V | 3.125 V | 3.124 V |
+| tlp ipad_pos_a | at least 0.5 A | 0.509 A | 0.516 A | 0.516 A |
+
 ## Misses
 
 - Before the replica bench read the LNA current across Rls alone, it read
