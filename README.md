@@ -114,9 +114,11 @@ powerup tlp_powered --corner tt,ss_cold,ss_hot,ff_hot,ff_cold` on the
 extracted core of the redrawn layout (24e0726, doc/esd_sizing.md, "Pulse
 with the supply up"). The other rows are from the clean-clone run of 5720ade and
 were not refreshed for the new trigger, which is off the RF and bias paths.
-A clean-clone run of 253bd45 met every row but those of signoff/pending and
-the testmode rows at ff_cold, whose run passed its 30-minute time-out; the
-bench now has 50 minutes.
+A clean-clone run of 495b8d6 ended SIGNOFF FAIL: besides the rows of
+signoff/pending, four testmode rows miss at ff_hot (mode_errors 4, the
+decoder never entering LNA-off), while testmode at ff_cold finished within
+the bench's new 50 minutes. The cause is not found yet; on the schematic the
+testmode run at ff_hot goes wrong with the earlier trigger too.
 
 The pulse rows are judged at a true 0.5 A (the drive rows hold the plateau
 current) with the level's diode and rail estimates (Rdp 2.0, Rdn 4.35,
