@@ -13,8 +13,8 @@ def run_seconds(folder):
 
 def bench_seconds(root, bench):
     """Each run has a folder BENCH/CORNER somewhere under the run's folder."""
-    folders = sorted({deck.parent for deck in pathlib.Path(root).rglob("run.sp") if deck.parent.parent.name == bench}
-                     | {log.parent for log in pathlib.Path(root).rglob("run.log") if log.parent.parent.name == bench})
+    folders = sorted(path for path in pathlib.Path(root).glob(f"**/{bench}/*")
+                     if (path / "run.sp").is_file() or (path / "run.log").is_file())
     if not folders:
         raise FileNotFoundError(f"no runs of {bench} under {root}")
     return {folder.name: run_seconds(folder) for folder in folders}

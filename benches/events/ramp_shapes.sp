@@ -26,7 +26,9 @@ let gate = v(xdut.xcore.clamp_gate)
 let vgate_exp_v = vecmax(gate)
 let vdd_at_exp_peak_v = vecmax((gate ge vgate_exp_v) * v(vdd))
 echo "vgate_exp_v = $&vgate_exp_v"
-meas tran vdd_half_us when v(vdd)=0.99 rise=1
+meas tran vdd_half_s when v(vdd)=0.99 rise=1
+let vdd_half_us = 1e6 * vdd_half_s
+echo "vdd_half_us = $&vdd_half_us"
 echo "vdd_at_exp_peak_v = $&vdd_at_exp_peak_v"
 
 alterparam shape = 0
