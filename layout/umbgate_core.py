@@ -923,9 +923,10 @@ def trigger(x0, strap_x, field_rc, hold_x):
             "n4": (n4_x, low_run), "n4d": (n4d_x, high_run)}
 
 
-def start_plates(x1, y0, sheet_x, risers):
+def start_plates(x1, y0, sheet_x, trig):
     """Xc4 with Xcl above it, their right edges at x1 and their bottom plates joined to the field's met3
-    sheet at sheet_x. risers gives the trigger's met5 riser of n4 and n4d as (x, (low, high) of its run)."""
+    sheet at sheet_x. trig is what trigger() returns; its n4 and n4d give each met5 riser as (x, (low, high)
+    of its run)."""
     c4, cl = (x1 - 25000, y0), (x1 - 22000, y0 + 25840)
     mim(*c4, 25000)
     mim(*cl, 22000)
@@ -933,7 +934,7 @@ def start_plates(x1, y0, sheet_x, risers):
 
     # n4 on the lower run onto Xc4, n4d on the upper run and up across Xc4 onto Xcl. Each via4 lands
     # just outside its plate, because Magic cuts a plate's via3 contact short where a via4 comes near.
-    (n4_x, (low, high)), (n4d_x, upper) = risers["n4"], risers["n4d"]
+    (n4_x, (low, high)), (n4d_x, upper) = trig["n4"], trig["n4d"]
     land = x1 - 4000
     box(MET5, land - 800, low, n4_x + 800, high)
     via(land, y0 - 400, MET4, MET5)
@@ -1097,7 +1098,7 @@ def main():
     box(MET5, c_right - 100, cl["bus"][0], tr["box"][0] + 45000, cl["bus"][1])
 
     # Xc4 and Xcl in the free corner above the diodes, their met4 clear of the clamp's met4 to the field
-    start_plates(c_left - 320, fy, mf["sheet"][0], {net: tr[net] for net in ("n4", "n4d")})
+    start_plates(c_left - 320, fy, mf["sheet"][0], tr)
 
     # LNA, MIRROR AND VCAS BRANCH
     ln = lna(155300 + shift, 9500)

@@ -65,11 +65,10 @@ def level(fraction):
     return "{vdd}" if fraction == 1 else f"{{{fraction:g}*vdd}}"
 
 
-def edges_to_points(changes, rise_pieces=1):
+def edges_to_points(changes, pieces=1):
     points = [(0, 0)]
     now = 0
     for time, new in changes:
-        pieces = rise_pieces if new > now else 1
         points.append((time, now))
         for piece in range(1, pieces + 1):
             share = piece / pieces
@@ -130,12 +129,13 @@ def build():
     times["t_check_normal"] = times["t_normal_from"]
     times["t_stop"] = times["t_normal_to"]
 
-    # The rising clock edge is drawn in four pieces, each corner a breakpoint,
-    # so the solver takes a point at least every 250 ps through it. Drawn as
-    # one piece, an edge was crossed in one 0.8 ns step and a flop settled to
-    # the wrong level (doc/failures/decoder_clock_edge_step.md).
+    # Both clock edges are drawn in four pieces, each corner a breakpoint, so
+    # the solver takes a point at least every 250 ps through them. A rising
+    # edge drawn as one piece was crossed in one 0.8 ns step, and a falling
+    # one on the extracted core at ff_hot in steps of 170 ps; each time flops
+    # settled to the wrong level (doc/failures/decoder_clock_edge_step.md).
     clock = edges_to_points([change for rise in line.edges
-                             for change in ((rise, 1), (rise + PERIOD / 2, 0))], rise_pieces=4)
+                             for change in ((rise, 1), (rise + PERIOD / 2, 0))], pieces=4)
     reset = edges_to_points([(times["t_release"], 1)])
     data = edges_to_points(line.tdi)
     return clock, reset, data, times

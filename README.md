@@ -115,10 +115,12 @@ extracted core of the redrawn layout (24e0726, doc/esd_sizing.md, "Pulse
 with the supply up"). The other rows are from the clean-clone run of 5720ade and
 were not refreshed for the new trigger, which is off the RF and bias paths.
 A clean-clone run of 495b8d6 ended SIGNOFF FAIL: besides the rows of
-signoff/pending, four testmode rows miss at ff_hot (mode_errors 4, the
-decoder never entering LNA-off), while testmode at ff_cold finished within
-the bench's new 50 minutes. The cause is not found yet; on the schematic the
-testmode run at ff_hot goes wrong with the earlier trigger too.
+signoff/pending, four testmode rows missed at ff_hot (mode_errors 4, the
+decoder never entering LNA-off). The solver had crossed a falling clock edge
+in steps of 170 ps and set the flops whose D input was 1; the generator now
+draws that edge in four pieces too, and `signoff sim signoff/umbgate.toml
+testmode` on the extracted core met every testmode row at the five corners
+(doc/failures/decoder_clock_edge_step.md).
 
 The pulse rows are judged at a true 0.5 A (the drive rows hold the plateau
 current) with the level's diode and rail estimates (Rdp 2.0, Rdn 4.35,
