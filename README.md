@@ -45,40 +45,40 @@ mux stay schematic in the level above.
 ## Results
 
 The figures below come from the whole sign-off run in a fresh clone with an
-empty HOME (`.ci/run`, which runs `make check`) of revision 5720ade (later
-revisions change documents, plots and the runs outside CI only), with the
-core extracted from its layout (capacitance only, Magic) and the coils, the
-DC block, the divider and the test mux on the schematic. signoff prints these
-rows as "met on the schematic" because those cells are not drawn. A row's
-worst figure is over the five corners (tt, ss_cold, ss_hot, ff_hot, ff_cold)
-unless the row names fewer. The run ended `SIGNOFF PASS` for umbgate_core and
-`SIGNOFF OPEN` for umbgate, whose two missed rows are listed in
-signoff/pending, and exited 0. It took 3393 s on 8 cores: 162 s of unit tests
-and 3229 s for both sign-off configurations, while the runs of `make
-datasheet-plots` and `make crossings` used two or three of the same cores
-for about 30 minutes of it. That is nearly twice the plan's 30 minutes. The umbgate
-configuration's rows took 2189 s and its faults 960 s. The testmode bench at
-ff_cold took 23 minutes of its 30-minute time-out (9 to 12 at the other
-corners); the testmode bench is the one to split before CI time is trimmed.
+empty HOME (`.ci/run`, which runs `make check`) of revision e92777f (later
+revisions change documents only), with the core extracted from its layout
+(capacitance only, Magic) and the coils, the DC block, the divider and the
+test mux on the schematic. signoff prints these rows as "met on the
+schematic" because those cells are not drawn. A row's worst figure is over
+the five corners (tt, ss_cold, ss_hot, ff_hot, ff_cold) unless the row names
+fewer. The run ended `SIGNOFF PASS` for umbgate_core and `SIGNOFF OPEN` for
+umbgate, whose two missed rows are listed in signoff/pending, and its last
+stages printed no error. It took 5110 s on 8 cores: 280 s of unit tests and
+4828 s for both sign-off configurations, of which the umbgate rows took
+3556 s and its faults 1139 s. That is well over the plan's 30 minutes. The
+testmode bench took 19 to 28 minutes a corner (28 at ff_cold, against its
+50-minute time-out), and the powered pulse bench, now run on to 3.13 us in
+both polarities, 16 minutes at ff_cold; the testmode bench is the one to split
+before CI time is trimmed.
 
 | Row | Limit | Worst | Corner | Status | Source |
 |---|---|---|---|---|---|
 | nf | at most 5.0 dB | 3.04 dB | ss_hot | met | extracted |
 | s21 | at least 11 dB | 13.43 dB | ss_hot | met | extracted |
-| s11 | at most -7 dB | -13.37 dB | ff_hot | met | extracted |
-| s11_10db (stretch) | at most -10 dB | -13.37 dB | ff_hot | met | extracted |
-| stability_k | at least 1 | 3.41 at 4.26 GHz | ff_cold | met | extracted |
+| s11 | at most -7 dB | -13.38 dB | ff_hot | met | extracted |
+| s11_10db (stretch) | at most -10 dB | -13.38 dB | ff_hot | met | extracted |
+| stability_k | at least 1 | 3.42 at 4.24 GHz | ff_cold | met | extracted |
 | stability_delta | at most 1 | 0.9938 | ss_hot | met | extracted |
-| iip3 (stretch) | at least -10 dBm | -1.39 dBm | tt only | met | extracted |
+| iip3 (stretch) | at least -10 dBm | -1.40 dBm | tt only | met | extracted |
 | function_tt | at least 11 dB | 14.52 dB | tt only | met | extracted |
 | function | at least 11 dB | 13.37 dB | ss_hot | met | extracted |
 | power | at most 12 mW | 5.76 mW | tt only | met | extracted |
 | esd_positive | at most 3.6 V | 3.39 V | ss_cold | met | extracted, level estimates at the high corner |
 | esd_negative | at most 3.6 V | 3.26 V | ss_cold | met | extracted, level estimates at the high corner |
-| false_trigger | at most 0.3 V | 0.067 V | ss_hot | met | extracted |
+| false_trigger | at most 0.3 V | 0.015 V | ss_hot | met | extracted |
 | clamp_leakage | at most 1 uA | 0.545 uA | ff_hot | met | extracted |
-| replica | within +/-15 % | 11.58 % | ss_cold, 3 sigma of 30 samples | met | extracted |
-| model_nf | within +/-0.5 dB | 0.0052 dB | ss_hot | met | model against extracted |
+| replica | within +/-15 % | 12.15 % | ss_cold, 3 sigma of 30 samples | met | extracted |
+| model_nf | within +/-0.5 dB | 0.0053 dB | ss_hot | met | model against extracted |
 | logic_bench | at most 0 | 0 failures | tt only | met | Icarus, RTL |
 | logic_reset | at most 0 | 0 unknown | tt only | met | Icarus, RTL |
 | logic_setup | at least 0 ns | 10.27 ns | slow and fast libraries | met | routed decoder |
@@ -88,10 +88,10 @@ corners); the testmode bench is the one to split before CI time is trimmed.
 | s21_band (own) | at least 12.0 dB | 13.06 dB | ss_hot | met | extracted |
 | model_noise (own) | at most 5.0 dB | 3.05 dB | ss_hot | met | model |
 | model_s21 (own) | at least 11 dB | 13.32 dB | ss_hot | met | model |
-| model_s11 (own) | at most -7 dB | -13.51 dB | ff_hot | met | model |
+| model_s11 (own) | at most -7 dB | -13.52 dB | ff_hot | met | model |
 | tlp_drive_positive (own) | at least 0.5 A | 0.509 A | ss_cold | met | extracted |
 | tlp_drive_negative (own) | at least 0.5 A | 0.511 A | ss_cold | met | extracted |
-| esd_powered_positive (own) | at most 3.6 V | 4.17 V | ff_cold | missed at four corners, listed in signoff/pending | extracted, run before CI |
+| esd_powered_positive (own) | at most 3.6 V | 4.17 V | ff_cold | missed at every corner (3.61 V at best), listed in signoff/pending | extracted |
 | esd_powered_negative (own) | at most 3.6 V | 3.26 V | ff_cold | met | extracted |
 | tlp_powered_drive_positive (own) | at least 0.5 A | 0.508 A | ss_cold | met | extracted |
 | tlp_powered_drive_negative (own) | at least 0.5 A | 0.511 A | ss_cold | met | extracted |
@@ -101,26 +101,21 @@ corners); the testmode bench is the one to split before CI time is trimmed.
 | testmode_off_leakage (own) | at most 1 uA | 0.632 uA | ff_hot | met | extracted, decoder as transistors |
 | testmode_pad_leakage (own) | within +/-100 nA | +0.91 nA | ff_hot | met | extracted, decoder as transistors |
 | testmode_lna_back (own) | 2.7 to 3.3 mA | 2.945 mA | ss_cold | met | extracted, decoder as transistors |
-| pad_capacitance (own) | at most 250 fF | 699 fF | ss_hot | missed, listed in signoff/pending | extracted |
-| powerup_supply (own) | at least 95 % | 99.86 % | ss_hot | met | extracted, run before CI |
-| powerup_clamp_off (own) | at most 0.3 V | 4.9 nV | ff_hot | met | extracted, run before CI |
-| pulse_release_supply_positive (own) | at least 95 % | 95.79 % | ss_cold | met | extracted, run before CI |
-| pulse_release_supply_negative (own) | at least 95 % | 96.71 % | ss_cold | met | extracted, run before CI |
-| pulse_release_clamp_off_positive, _negative (own) | at most 0.3 V | 0.68 mV | ss_cold | met | extracted, run before CI |
-| false_trigger, core alone (umbgate_core) | at most 0.3 V | 0.067 V | ss_hot | met | extracted |
+| pad_capacitance (own) | at most 250 fF | 700 fF | ss_hot | missed, listed in signoff/pending | extracted |
+| powerup_supply (own) | at least 95 % | 99.86 % | ss_hot | met | extracted |
+| powerup_clamp_off (own) | at most 0.3 V | 4.9 nV | ff_hot | met | extracted |
+| pulse_release_supply_positive (own) | at least 95 % | 95.79 % | ss_cold | met | extracted |
+| pulse_release_supply_negative (own) | at least 95 % | 96.71 % | ss_cold | met | extracted |
+| pulse_release_clamp_off_positive, _negative (own) | at most 0.3 V | 0.68 mV | ss_cold | met | extracted |
+| false_trigger, core alone (umbgate_core) | at most 0.3 V | 0.015 V | ss_hot | met | extracted |
 
-The rows marked "run before CI" come from `signoff sim signoff/umbgate.toml
-powerup tlp_powered --corner tt,ss_cold,ss_hot,ff_hot,ff_cold` on the
-extracted core of the redrawn layout (24e0726, doc/esd_sizing.md, "Pulse
-with the supply up"). The other rows are from the clean-clone run of 5720ade and
-were not refreshed for the new trigger, which is off the RF and bias paths.
-A clean-clone run of 495b8d6 ended SIGNOFF FAIL: besides the rows of
-signoff/pending, four testmode rows missed at ff_hot (mode_errors 4, the
-decoder never entering LNA-off). The solver had crossed a falling clock edge
-in steps of 170 ps and set the flops whose D input was 1; the generator now
-draws that edge in four pieces too, and `signoff sim signoff/umbgate.toml
-testmode` on the extracted core met every testmode row at the five corners
-(doc/failures/decoder_clock_edge_step.md).
+Every row above is from that one run, read from its table of rows
+(build/signoff/umbgate/spec/table.md) and rounded. The clean-clone run before it, of
+495b8d6, ended SIGNOFF FAIL: besides the rows of signoff/pending, four
+testmode rows missed at ff_hot (mode_errors 4, the decoder never entering
+LNA-off). The solver had crossed a falling clock edge in steps of 170 ps and
+set the flops whose D input was 1; the generator now draws that edge in four
+pieces too (doc/failures/decoder_clock_edge_step.md).
 
 The pulse rows are judged at a true 0.5 A (the drive rows hold the plateau
 current) with the level's diode and rail estimates (Rdp 2.0, Rdn 4.35,
@@ -169,8 +164,8 @@ to 0.3 V and a powered pulse each fire it once or twice, and it lets go with
 VDD back at its supply, because the RC node is tied to VDD across each
 release (doc/esd_sizing.md, "Release" and "Supply events"). The clamp does
 not fire soon enough with the supply up: with VDD held at its corner supply
-through 10 ohm, +0.5 A takes the pad to 3.59 to 4.17 V, so the own powered
-row is met only at ss_hot and is listed in signoff/pending after four
+through 10 ohm, +0.5 A takes the pad to 3.61 to 4.17 V, so the own powered
+row is met at no corner and is listed in signoff/pending after four
 recorded attempts (doc/failures/powered_pulse_*.md). The unpowered pulse
 rows of the specification are met.
 

@@ -87,7 +87,11 @@ revision 5720ade named in the README. The plots come from
 `make datasheet-plots` and `make model-sweep` on revision 5ee5940, whose
 circuits and layout are those of 5720ade. The test-mode figures are from the
 same CI run, and the continuity figures and the 300-sample replica rows from
-the runs named in their section, some of them on earlier layouts.
+the runs named in their section, some of them on earlier layouts. The
+protection table's pulse, powered-pulse, ramp and leakage rows are from the
+clean-clone CI run of e92777f, on the trigger's third pass; its two long-pulse
+rows are from the schematic run named in doc/esd_sizing.md, "Clamp on-time",
+because the extracted core was not rerun on that bench.
 
 ### RF, normal mode
 
@@ -113,13 +117,13 @@ the runs named in their section, some of them on earlier layouts.
 | Peak pad voltage, +0.5 A, 100 ns, unpowered | 3.02 | 3.20 | 3.39 | V | at most 3.6 | extracted |
 | Peak pad voltage, -0.5 A, 100 ns, unpowered (magnitude) | 3.12 | 3.20 | 3.26 | V | at most 3.6 | extracted |
 | Plateau current of those pulses | 0.508 | 0.512 | 0.516 | A | own, at least 0.5 | extracted |
-| Peak pad voltage, +0.5 A, VDD at its supply through 10 ohm | 3.60 | 3.86 | 4.16 | V | own, at most 3.6, missed at four corners | extracted |
+| Peak pad voltage, +0.5 A, VDD at its supply through 10 ohm | 3.61 | 3.89 | 4.17 | V | own, at most 3.6, missed at every corner | extracted |
 | Peak pad voltage, -0.5 A, VDD at its supply through 10 ohm (magnitude) | 3.12 | 3.20 | 3.26 | V | own, at most 3.6 | extracted |
-| Clamp gate during a 10 us ramp to 1.98 V | 0.012 | 0.019 | 0.067 | V | at most 0.3 | extracted |
-| Trigger time constant | 0.326 | 0.433 | 0.558 | us | | extracted |
+| Clamp gate during a 10 us ramp to 1.98 V | 0.012 | 0.014 | 0.015 | V | at most 0.3 | extracted |
+| Trigger time constant | 0.253 | 0.432 | 0.555 | us | | extracted |
 | Clamp and trigger leakage, IREF at 0 | 0.0018 | 0.0076 | 0.545 | uA | at most 1 | extracted |
-| Clamp on-time under a 1 us pulse of +0.5 A | 1007.9 | 1008.1 | 1008.3 | ns | own, at least 240; the whole pulse | extracted, `make long-pulse` |
-| Time the pad stays under 3.6 V in that pulse | 522.9 | 658.7 | 1010 | ns | | extracted, `make long-pulse` |
+| Clamp on-time under a 1 us pulse of +0.5 A | 321.7 | 441.6 | 597.3 | ns | own, at least 240 | schematic, `make long-pulse` |
+| Time the pad stays under 3.6 V in that pulse | 303.6 | 381.7 | 544.9 | ns | | schematic, `make long-pulse` |
 
 ### Replica and model
 
@@ -200,8 +204,8 @@ The pad diodes and the rail clamp protect the pad whether the die is powered
 or not. Unpowered, the pulse rows hold at every corner (3.39 V worst against
 3.6 V at 0.5 A). With the supply up, the trigger fires once the pulse lifts
 VDD about 0.55 V above the level its RC node holds, and the clamp turns on
-once VDD peaks at 2.5 to 2.8 V. A +0.5 A pulse then takes the pad to 3.59 to
-4.17 V, above the 3.6 V aim at four corners, so a powered pad is protected
+once VDD peaks at 2.5 to 2.8 V. A +0.5 A pulse then takes the pad to 3.61 to
+4.17 V, above the 3.6 V aim at every corner, so a powered pad is protected
 to a lower current than an unpowered one; a -0.5 A pulse stays at 3.26 V or
 less. The VDD rail of the die sees up to 2.81 V during a +0.5 A pulse
 powered, and the supply's own source resistance (10 ohm in the bench) sets

@@ -229,6 +229,11 @@ while mode_pins still drove LNA_OFF through a PWL source).
 | vdd_min_neg_pct, 2.13 to 3.13 us | 98.22 | 96.71 | 98.03 | 98.37 | 98.38 | 95, own row |
 | vgate_late_pos_v (mV) | 0.32 | 0.68 | 0.32 | 0.32 | 0.32 | 300, own row |
 
+The clean-clone CI run of e92777f, with LNA_OFF held by a DC source in
+mode_pins, read vpad_pos_peak_v 3.886, 4.087, 3.612, 3.667 and 4.168 V in the
+order of the table, so the own row is met at no corner (3.612 V at ss_hot);
+its release rows read the figures above (95.794 % and 96.712 % at ss_cold).
+
 | Power-up bench, 1 us through 10 ohm | tt | ss_cold | ss_hot | ff_hot | ff_cold | Limit |
 |---|---|---|---|---|---|---|
 | vdd_min_pct, 5 to 10 us | 99.87 | 99.86 | 99.86 | 99.88 | 99.88 | 95, own row |
@@ -407,6 +412,12 @@ true 0.5 A with 0.21 V of margin at the worst corner (ss_cold, positive).
 They miss the 3.3 V aim on this sign-off at ss_cold and ff_cold, by at most
 0.09 V, with estimates held at the high corner. The powered rows are in
 "Pulse with the supply up" above.
+
+The clean-clone CI run of e92777f, on the trigger's third pass, read the
+unpowered pulse figures at tt, ss_cold and ff_hot within 1 mV of these
+(3.196, 3.393 and 3.024 V positive). Its ramp row read 0.012 to 0.015 V
+(0.015 V at ss_hot) and trigger_tau_us 0.253 to 0.555 us; the other
+figures of this table were not compared.
 
 ### On the RC extraction
 
