@@ -13,11 +13,11 @@ def run_seconds(folder):
 
 def bench_seconds(root, bench):
     """Each run has a folder BENCH/CORNER somewhere under the run's folder, keyed by its path there."""
-    folders = sorted(path for path in pathlib.Path(root).glob(f"**/{bench}/*")
+    root = pathlib.Path(root)
+    folders = sorted(path for path in root.glob(f"**/{bench}/*")
                      if (path / "run.sp").is_file() or (path / "run.log").is_file())
     if not folders:
         raise FileNotFoundError(f"no runs of {bench} under {root}")
-    root = pathlib.Path(root)
     return {str(folder.relative_to(root)): run_seconds(folder) for folder in folders}
 
 

@@ -132,8 +132,8 @@ def build():
     # Both clock edges are drawn in four pieces, each corner a breakpoint, so
     # the solver takes a point at least every 250 ps through them. A rising
     # edge drawn as one piece was crossed in one 0.8 ns step, and a falling
-    # one on the extracted core at ff_hot in steps of 170 ps; each time flops
-    # settled to the wrong level (doc/failures/decoder_clock_edge_step.md).
+    # one on the extracted core at ff_hot in steps of up to 170 ps; each time
+    # flops settled to the wrong level (doc/failures/decoder_clock_edge_step.md).
     clock = edges_to_points([change for rise in line.edges
                              for change in ((rise, 1), (rise + PERIOD / 2, 0))], pieces=4)
     reset = edges_to_points([(times["t_release"], 1)])

@@ -113,9 +113,9 @@ Every row above is from that one run, read from its table of rows
 (build/signoff/umbgate/spec/table.md) and rounded. The clean-clone run before it, of
 495b8d6, ended SIGNOFF FAIL: besides the rows of signoff/pending, four
 testmode rows missed at ff_hot (mode_errors 4, the decoder never entering
-LNA-off). The solver had crossed a falling clock edge in steps of 170 ps and
-set the flops whose D input was 1; the generator now draws that edge in four
-pieces too (doc/failures/decoder_clock_edge_step.md).
+LNA-off). The solver had crossed a falling clock edge in steps of up to
+170 ps and set the flops whose D input was 1; the generator now draws that
+edge in four pieces too (doc/failures/decoder_clock_edge_step.md).
 
 The pulse rows are judged at a true 0.5 A (the drive rows hold the plateau
 current) with the level's diode and rail estimates (Rdp 2.0, Rdn 4.35,
