@@ -5,11 +5,12 @@ The plan was read for faults before any circuit existed (findings R1 to
 R13), and a second reading of the plan added two cases (D1 and D2). The
 first cut was then read with its figures in hand (F1 to F7), and the plan for
 the drawn core, the model and the test-mode level was read again (G1 to G5).
-Deriving the production limits found one more (P1). A review of the built
-design (H1 to H12) is being closed in parts: the protection's findings H7,
-H8, H11 and H12 and the LNA's H6, H9 and H10 are below, and H1 to H5 are
-still open. A review of the protection's second pass found H13 and H14, and
-a review of the plan for its third pass found U1 to U6. Each
+Deriving the production limits found P1, and a reading of the test procedure
+and the datasheet found P2. A review of the built design (H1 to H12) is
+being closed in parts: the protection's findings H7, H8, H11 and H12 and
+the LNA's H6, H9 and H10 are below, and H1 to H5 are still open. A review
+of the protection's second pass found H13 and H14, and a review of the plan
+for its third pass found U1 to U6. Each
 finding below is kept with the failing case that showed it, how serious it
 is, what we changed, and the test or run that now covers it. Severity is *serious* where a row of the
 specification would be missed, and *minor* where a figure reads a little off.
@@ -278,6 +279,12 @@ specification would be missed, and *minor* where a figure reads a little off.
        the replica bin alone.
      - ``make test-limits``, which counts the mismatch samples that each
        screen passes (doc/test_limits.md, doc/test_procedure.md).
+   * - P2
+     - Good dies fail when binned on the logged replica window or read with
+       CLK running. The unpowered pulse rows omitted rise and VDD load.
+     - serious
+     - The documents state the bin, the stopped clock and the conditions.
+     - None, documents only.
    * - H6
      - The replica bench on the core extracted with resistance: -17.65 % at
        tt and -15.69 % at ss_hot with the LNA at 3.65 and 3.57 mA, because

@@ -167,7 +167,8 @@ not fire soon enough with the supply up: with VDD held at its corner supply
 through 10 ohm, +0.5 A takes the pad to 3.61 to 4.17 V, so the own powered
 row is met at no corner and is listed in signoff/pending after four
 recorded attempts (doc/failures/powered_pulse_*.md). The unpowered pulse
-rows of the specification are met.
+rows of the specification are met with the bench's 10 ns rise and nothing on
+VDD but the block's own decap (doc/datasheet.md, "Protection").
 
 The model (umbgate/model.py, doc/model.md) takes every parameter from block
 runs at the corner being judged: M1 and M2 fitted from AC and .noise runs at

@@ -114,8 +114,8 @@ because the extracted core was not rerun on that bench.
 
 | Parameter | Min | Typ | Max | Unit | Specification | Source |
 |---|---|---|---|---|---|---|
-| Peak pad voltage, +0.5 A, 100 ns, unpowered | 3.02 | 3.20 | 3.39 | V | at most 3.6 | extracted |
-| Peak pad voltage, -0.5 A, 100 ns, unpowered (magnitude) | 3.12 | 3.20 | 3.26 | V | at most 3.6 | extracted |
+| Peak pad voltage, +0.5 A, 100 ns, 10 ns rise, unpowered, nothing on VDD but the block's own decap | 3.02 | 3.20 | 3.39 | V | at most 3.6 | extracted |
+| Peak pad voltage, -0.5 A, 100 ns, 10 ns rise, unpowered, nothing on VDD but the block's own decap (magnitude) | 3.12 | 3.20 | 3.26 | V | at most 3.6 | extracted |
 | Plateau current of those pulses | 0.508 | 0.512 | 0.516 | A | own, at least 0.5 | extracted |
 | Peak pad voltage, +0.5 A, VDD at its supply through 10 ohm | 3.61 | 3.89 | 4.17 | V | own, at most 3.6, missed at every corner | extracted |
 | Peak pad voltage, -0.5 A, VDD at its supply through 10 ohm (magnitude) | 3.12 | 3.20 | 3.26 | V | own, at most 3.6 | extracted |
@@ -124,6 +124,10 @@ because the extracted core was not rerun on that bench.
 | Clamp and trigger leakage, IREF at 0 | 0.0018 | 0.0076 | 0.545 | uA | at most 1 | extracted |
 | Clamp on-time under a 1 us pulse of +0.5 A | 321.7 | 441.6 | 597.3 | ns | own, at least 240 | schematic, `make long-pulse` |
 | Time the pad stays under 3.6 V in that pulse | 303.6 | 381.7 | 544.9 | ns | | schematic, `make long-pulse` |
+
+Capacitance added on VDD outside the block, as the rest of a
+microcontroller's rail adds, and a rise time shorter than 10 ns can each take
+the unpowered positive peak above 3.6 V at ss_cold.
 
 ### Replica and model
 
@@ -142,10 +146,11 @@ because the extracted core was not rerun on that bench.
 The testmode bench (benches/testmode.sp) drives CLK, RST_N and TDI through
 50 ohm with 1 ns edges into the level umbgate, where the synthesised decoder
 runs as kit cells in transistors with the extracted core. It resets the
-decoder, then loads the replica, LNA-off and normal words in turn. Figures
-from the clean-clone CI run of revision 5720ade (extracted core, decoder as
-transistors, no mismatch); the pad voltages at the foot are from the first
-layout:
+decoder, then loads the replica, LNA-off and normal words in turn. CLK is
+stopped low after each word, so every current below is read with the clock
+stopped, as the test procedure requires. Figures from the clean-clone CI
+run of revision 5720ade (extracted core, decoder as transistors, no
+mismatch); the pad voltages at the foot are from the first layout:
 
 | Parameter | Min | Typ | Max | Unit | Own row |
 |---|---|---|---|---|---|
@@ -201,8 +206,9 @@ capacitance, from the model:
 ## Protection with the supply up
 
 The pad diodes and the rail clamp protect the pad whether the die is powered
-or not. Unpowered, the pulse rows hold at every corner (3.39 V worst against
-3.6 V at 0.5 A). With the supply up, the trigger fires once the pulse lifts
+or not. Unpowered, under the conditions of the protection table, the pulse
+rows hold at every corner (3.39 V worst against 3.6 V at 0.5 A). With the
+supply up, the trigger fires once the pulse lifts
 VDD about 0.55 V above the level its RC node holds, and the clamp turns on
 once VDD peaks at 2.5 to 2.8 V. A +0.5 A pulse then takes the pad to 3.61 to
 4.17 V, above the 3.6 V aim at every corner, so a powered pad is protected

@@ -22,7 +22,7 @@ Runs read: the model sweep in build/model_sweep (model, extracted core), the pow
 | Step | Limit | Derived from |
 |---|---|---|
 | VDD current, normal mode, IREF 150 uA | 2.836 to 5.011 mA | bias window plus the auxiliary branches, narrowed by their spread |
-| TEST current at 0.9 V, replica mode | 153.9 to 222.9 uA | bias window over 20, narrowed by the replica's 3 sigma |
+| TEST current at 0.9 V, replica mode, logged for every die | 153.9 to 222.9 uA | bias window over 20, narrowed by the replica's 3 sigma. Not binned, because its lower edge lies above the nominal die's 150 uA |
 | TEST current against the LNA current from the normal-mode VDD current, over 20 | within +/-15 % | the specification's replica limit, die by die; LNA current is VDD current less 78 uA |
 | VDD current, LNA off, IREF at 0 | at most 1.087 uA | the specification's 1 uA clamp leakage plus the rest of the die |
 | Pad current, pad at 0 V, LNA off, IREF at 0 | -100 to 100 nA | screening choice, 267 times the worst corner |

@@ -19,9 +19,15 @@ the sequence and the reasoning.
 | TEST | measurement unit, voltage forced | 0.9 V in replica mode, otherwise 0 V |
 | PAD | measurement unit | open, or forced as a step says |
 | RFOUT | open | |
-| CLK | digital driver | 32 MHz |
+| CLK | digital driver | 32 MHz while a word is sent, stopped low for every current reading |
 | RST_N | digital driver | low, then high |
-| TDI | digital driver | changes on CLK's falling edge |
+| TDI | digital driver | changes on CLK's falling edge, static while CLK is stopped |
+
+Every current reading is taken with CLK stopped low, RST_N high and TDI
+static. The clock is stopped once the mode has taken effect, and the mode
+holds while it is stopped. With the clock running, the decoder's own supply
+current exceeds the step 5 limit, so a running clock fails every good die
+there.
 
 TEST, IREF, CLK, RST_N and TDI are internal pins of the microcontroller. On
 a packaged part they reach the tester only through the microcontroller's own
@@ -53,26 +59,32 @@ is read as several bits, so a slow TDI never matches.
    cannot screen the contact count that the pulse rows rely on.
 2. **Power-up and reset.** VDD at 1.8 V, IREF at 150 uA, CLK running, RST_N
    low for at least two cycles, then high.
-3. **Normal mode supply current.** With both mode pins low after reset, read
-   the VDD current. It is the LNA current plus the mirror and VCAS branches
-   (about 80 uA), so it screens the LNA bias directly against the bias window.
-   It finds a bias path open or shorted and a mirror far off ratio. It cannot
-   see the match, the coils' Q or any other RF figure.
-4. **Replica mode.** Send the key with mode 01, force TEST to 0.9 V and read
-   the TEST current after 1 us. It screens the mirror, the replica and the
-   decoder's replica output, and proves the key was taken. The replica window
-   is the bias window over 20, narrowed by the replica's measured 3 sigma, so
-   that any die inside it has its LNA current inside the bias window.
-5. **LNA off, reference off.** Send the key with mode 10, set IREF to 0, wait
-   1 us, and read the VDD current. With the bias switch open, M2's gate at
-   VSS and no reference current, only the clamp, the trigger, the decoder and
-   the switches leak, so a leaking clamp or a damaged gate oxide shows. A die
-   whose LNA does not turn off draws about 3 mA here and fails at once. Then
-   hold the pad at 0 V and read the pad current, which is Dp's reverse
-   leakage at the full supply, since the pad is DC-free behind Cdc.
-6. **Back to normal.** Set IREF to 150 uA, send the key with mode 00, wait
-   10 us and read the VDD current again against the step 3 window. This
-   proves the mode returns and the LNA bias recovers.
+3. **Normal mode supply current.** With both mode pins low after reset and the
+   two idle cycles, stop CLK low, hold RST_N high and TDI static, and read the
+   VDD current. It is the LNA current plus the mirror and VCAS branches (about
+   80 uA), so it screens the LNA bias directly against the bias window. It
+   finds a bias path open or shorted and a mirror far off ratio. It cannot see
+   the match, the coils' Q or any other RF figure.
+4. **Replica mode.** Send the key with mode 01, stop CLK low with RST_N high
+   and TDI static, force TEST to 0.9 V and read the TEST current after 1 us.
+   The die passes when the TEST current is within 15 % of the step 3 LNA
+   current (VDD current less the nominal auxiliary current) over 20. This
+   screens the mirror, the replica and the decoder's replica output, and
+   proves the key was taken. The derived replica window of doc/test_limits.md
+   is logged for every die and is not a bin, because its lower edge lies
+   above the nominal die.
+5. **LNA off, reference off.** Send the key with mode 10, stop CLK low with
+   RST_N high and TDI static, set IREF to 0, wait 1 us, and read the VDD
+   current. With the bias switch open, M2's gate at VSS and no reference
+   current, only the clamp, the trigger, the decoder and the switches leak, so
+   a leaking clamp or a damaged gate oxide shows. A die whose LNA does not
+   turn off draws about 3 mA here and fails at once. Then hold the pad at 0 V
+   and read the pad current, which is Dp's reverse leakage at the full supply,
+   since the pad is DC-free behind Cdc.
+6. **Back to normal.** Set IREF to 150 uA, send the key with mode 00, stop
+   CLK low with RST_N high and TDI static, wait 10 us and read the VDD
+   current again against the step 3 window. This proves the mode returns
+   and the LNA bias recovers.
 
 The testmode bench (benches/testmode.sp) runs steps 2 to 6 at every corner
 through the decoder as transistors with the extracted core, and the continuity
